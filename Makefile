@@ -1,0 +1,38 @@
+# okesigma build
+
+CELLS := bias ref dac_array dac_switch dac_driver level_shifter input int1 int2 int1_steer capbank1 capbank2 comparator
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test signoff check clean
+
+all: netlists rtl
+
+# netlist each leaf cell as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# compile the logic for d_cosim
+rtl: build/rtl/okesigma_cosim.vvp
+
+build/rtl/okesigma_cosim.vvp: rtl/okesigma_logic.sv rtl/okesigma_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/okesigma_cosim.sv rtl/okesigma_logic.sv
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/okesigma.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

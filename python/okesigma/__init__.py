@@ -1,0 +1,1 @@
+# okesigma loop scripts

@@ -1,0 +1,151 @@
+# Bitstream spectrum
+import argparse
+import math
+import sys
+from typing import NamedTuple
+
+import numpy as np
+
+POINTS = 2 ** 16
+SAMPLE_RATE = 12.8e6
+BAND = 50e3
+DC_BINS = 3
+HARMONICS = range(2, 6)
+
+# Take three bins either side of a tone. Hann's main lobe covers two, and the
+# third keeps the tail of a tone that falls between bins out of the noise.
+TONE_HALF_WIDTH = 3
+
+
+class Figures(NamedTuple):
+    sndr_db: float
+    thd_db: float
+    tone_hz: float
+
+
+def read_bitstream(path, points=POINTS):
+    """Read one '0' or '1' a line and return the bits as a uint8 array."""
+    bits = []
+    with open(path, "r", encoding="ascii", errors="replace", newline="") as stream:
+        for number, line in enumerate(stream, start=1):
+            token = line.rstrip("\n")
+            if token.endswith("\r"):
+                token = token[:-1]
+            if token not in ("0", "1"):
+                raise ValueError(f"{path}: line {number}: expected '0' or '1', found {token!r}")
+            bits.append(token == "1")
+
+    if len(bits) < points:
+        raise ValueError(f"{path}: line {len(bits) + 1}: file ends after {len(bits)} bits, "
+                         f"{points} are required")
+    return np.array(bits, dtype=np.uint8)
+
+
+def power_spectrum(samples):
+    """One-sided power of the Hann-windowed record, per FFT bin."""
+    window = np.hanning(len(samples) + 1)[:-1]
+    return np.abs(np.fft.rfft(samples * window)) ** 2
+
+
+def tone_bins(center, last_bin):
+    low = max(center - TONE_HALF_WIDTH, 0)
+    high = min(center + TONE_HALF_WIDTH, last_bin)
+    return set(range(low, high + 1))
+
+
+def fold(frequency_bin, points):
+    frequency_bin %= points
+    return points - frequency_bin if frequency_bin > points // 2 else frequency_bin
+
+
+def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
+    """SNDR (dB) and THD (dBc) of the strongest in-band tone in the last `points` samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < points:
+        raise ValueError(f"need {points} samples, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples contain NaN or infinity")
+
+    # drop start-up settling
+    power = power_spectrum(samples[-points:])
+    band_bin = int(math.floor(band / sample_rate * points))
+    if band_bin <= DC_BINS + TONE_HALF_WIDTH:
+        raise ValueError(f"band of {band} Hz holds only {band_bin} bins")
+
+    # find the tone
+    in_band = np.arange(DC_BINS, band_bin + 1)
+    peak = int(in_band[np.argmax(power[in_band])])
+    signal = tone_bins(peak, band_bin) - set(range(DC_BINS))
+    signal_bins = np.array(sorted(signal))
+    signal_power = power[signal_bins].sum()
+    if signal_power <= 0.0:
+        raise ValueError("no tone in band")
+    center = float(np.sum(signal_bins * power[signal_bins]) / signal_power)
+
+    # Scale the noise from the bins kept to the whole band, because the skipped DC
+    # and tone bins would otherwise read as missing noise (0.16 dB at a 10 kHz tone).
+    noise_bins = np.array(sorted(set(in_band) - signal))
+    noise_power = power[noise_bins].mean() * band_bin
+
+    # sum harmonics that fold into the band
+    harmonic = set()
+    for order in HARMONICS:
+        harmonic_bin = fold(int(round(order * center)), points)
+        if harmonic_bin <= band_bin:
+            harmonic |= tone_bins(harmonic_bin, band_bin)
+    harmonic -= signal | set(range(DC_BINS))
+    harmonic_power = power[sorted(harmonic)].sum() if harmonic else 0.0
+
+    sndr_db = 10.0 * math.log10(signal_power / noise_power) if noise_power > 0.0 else math.inf
+    thd_db = 10.0 * math.log10(harmonic_power / signal_power) if harmonic_power > 0.0 else -math.inf
+    return Figures(sndr_db, thd_db, center * sample_rate / points)
+
+
+def measure_bitstream(bits, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
+    """Measure a 0/1 bitstream, mapped to -1/+1."""
+    return measure(2.0 * np.asarray(bits, dtype=float) - 1.0, points, sample_rate, band)
+
+
+def worst_corner(results, higher_is_better=True):
+    """Return (corner, figure) of the worst corner, ties going to the first corner name."""
+    pairs = list(results.items()) if hasattr(results, "items") else [tuple(pair) for pair in results]
+    if not pairs:
+        raise ValueError("no corner results")
+
+    names = [name for name, _ in pairs]
+    if len(set(names)) != len(names):
+        raise ValueError("corner names repeat")
+    for name, figure in pairs:
+        if figure is None or not math.isfinite(float(figure)):
+            raise ValueError(f"corner {name}: figure is {figure}")
+
+    # rank worst first, then by name
+    sign = 1.0 if higher_is_better else -1.0
+    name, figure = min(pairs, key=lambda pair: (sign * float(pair[1]), str(pair[0])))
+    return name, figure
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m okesigma.spectrum",
+                                     description="SNDR and THD of a bitstream file")
+    parser.add_argument("file", help="text file, one '0' or '1' a line")
+    parser.add_argument("--points", type=int, default=POINTS)
+    parser.add_argument("--fs", type=float, default=SAMPLE_RATE, help="sample rate in Hz")
+    parser.add_argument("--band", type=float, default=BAND, help="signal band in Hz")
+    arguments = parser.parse_args(argv)
+
+    try:
+        bits = read_bitstream(arguments.file, arguments.points)
+        figures = measure_bitstream(bits, arguments.points, arguments.fs, arguments.band)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"tone_hz = {figures.tone_hz:.1f}")
+    print(f"sndr_db = {figures.sndr_db:.2f}")
+    print(f"thd_db = {figures.thd_db:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

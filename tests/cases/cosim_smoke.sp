@@ -1,0 +1,108 @@
+okesigma logic through d_cosim, smoke run with the preset code
+
+* Run it from a folder that holds the kit .spiceinit (with PDK=ihp-sg13g2)
+* and build/rtl/okesigma_cosim.vvp.
+
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+
+.param vdd = 1.2
+.param period = 78.125n
+
+* Supplies and stimulus
+vddd vddd 0 {vdd}
+vclk clk_a 0 pulse(0 {vdd} 0 200p 200p {period/4 - 200p} {period/2})
+vrst rst_n_a 0 pwl(0 0 100n 0 100.2n {vdd})
+vcal cal_en_a 0 0
+vcmp cmp_a 0 0
+vcode4 code_in4_a 0 {vdd}
+vcode3 code_in3_a 0 0
+vcode2 code_in2_a 0 {vdd}
+vcode1 code_in1_a 0 0
+vcode0 code_in0_a 0 {vdd}
+
+* Both bridge thresholds sit at half supply. A gap between them would pass
+* every edge through X, and Icarus would count two edges.
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1e-15 t_rise=50p t_fall=50p)
+
+abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_a rst_n_a clk_a]
++ [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk] to_digital
+
+* Logic, first node of each vector is its top bit
+alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
++ [strobe dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump
++ int1_rst int2_rst steer_straight steer_swap steer_dump in_en
++ code4 code3 code2 code1 code0 half bs frame cal_done] okesigma
+.model okesigma d_cosim simulation="ivlng" sim_args=["build/rtl/okesigma_cosim.vvp"] delay=1e-12
+
+* Outputs back to analog
+abridge_out [strobe dac1_up frame cal_done code4 code3 code2 code1 code0]
++ [strobe_a dac1_up_a frame_a cal_done_a code4_a code3_a code2_a code1_a code0_a] to_analog
+
+* Kit buffers with a small load
+xbuf_strobe strobe_b strobe_a vddd 0 sg13g2_buf_2
+xbuf_dac1_up dac1_up_b dac1_up_a vddd 0 sg13g2_buf_2
+xbuf_frame frame_b frame_a vddd 0 sg13g2_buf_2
+xbuf_cal_done cal_done_b cal_done_a vddd 0 sg13g2_buf_2
+cload_strobe strobe_b 0 10f
+cload_dac1_up dac1_up_b 0 10f
+cload_frame frame_b 0 10f
+cload_cal_done cal_done_b 0 10f
+
+.control
+set num_threads=1
+save v(clk_a) v(strobe_b) v(dac1_up_b) v(frame_b) v(cal_done_b) v(code4_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a)
+tran 20p 4u 0 50p
+
+* Preset every result, so a failed measure shows as -1
+let strobe_rise_a = -1
+let strobe_rise_b = -1
+let strobe_fall_b = -1
+let frame_rise = -1
+let cal_done_rise = -1
+let up_rise = -1
+let up_fall = -1
+let up_before = -1
+let code_bits = -1
+
+meas tran strobe_rise_a when v(strobe_b)=0.6 rise=20
+meas tran strobe_rise_b when v(strobe_b)=0.6 rise=21
+meas tran strobe_fall_b when v(strobe_b)=0.6 fall=21
+meas tran frame_rise when v(frame_b)=0.6 rise=1
+meas tran cal_done_rise when v(cal_done_b)=0.6 rise=1
+meas tran up_rise when v(dac1_up_b)=0.6 rise=1
+meas tran up_fall when v(dac1_up_b)=0.6 fall=1
+meas tran up_before max v(dac1_up_b) from=0 to=2.6u
+meas tran c4 find v(code4_a) at=3.9u
+meas tran c3 find v(code3_a) at=3.9u
+meas tran c2 find v(code2_a) at=3.9u
+meas tran c1 find v(code1_a) at=3.9u
+meas tran c0 find v(code0_a) at=3.9u
+let code_bits = 16*(c4 gt 0.6) + 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
+
+* Derived figures
+let t = 78.125e-9
+let strobe_period_ns = (strobe_rise_b - strobe_rise_a) * 1e9
+let strobe_high_ns = (strobe_fall_b - strobe_rise_b) * 1e9
+let cal_done_period = (cal_done_rise - frame_rise) / t + 1
+let up_phase = up_rise - strobe_rise_a - t * floor((up_rise - strobe_rise_a) / t)
+let dac1_up_phase_ns = up_phase * 1e9
+let dac1_up_width_ns = (up_fall - up_rise) * 1e9
+let dac1_up_after_cal_done_ns = (up_rise - cal_done_rise) * 1e9
+let frame_rise_ns = frame_rise * 1e9
+let cal_done_rise_ns = cal_done_rise * 1e9
+
+echo "strobe_period_ns = $&strobe_period_ns"
+echo "strobe_high_ns = $&strobe_high_ns"
+echo "frame_first_rise_ns = $&frame_rise_ns"
+echo "cal_done_rise_ns = $&cal_done_rise_ns"
+echo "cal_done_period = $&cal_done_period"
+echo "dac1_up_max_before_cal_done_v = $&up_before"
+echo "dac1_up_phase_ns = $&dac1_up_phase_ns"
+echo "dac1_up_width_ns = $&dac1_up_width_ns"
+echo "dac1_up_after_cal_done_ns = $&dac1_up_after_cal_done_ns"
+echo "code = $&code_bits"
+.endc
+
+.end

@@ -1,0 +1,156 @@
+# Spectrum tests
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from okesigma.loop import simulate, sine_input
+from okesigma.spectrum import (BAND, POINTS, SAMPLE_RATE, main, measure, measure_bitstream,
+                               read_bitstream, worst_corner)
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TONE_CYCLES = 51
+AMPLITUDE = 0.5
+SEEDS = 16
+
+
+def noisy_sine(snr_db, seed, amplitude=AMPLITUDE):
+    # set the noise variance so that its in-band share gives snr_db
+    in_band_fraction = BAND / (SAMPLE_RATE / 2.0)
+    variance = (AMPLITUDE ** 2 / 2.0) / 10.0 ** (snr_db / 10.0) / in_band_fraction
+    rng = np.random.default_rng(seed)
+    time = np.arange(POINTS)
+    tone = amplitude * np.sin(2.0 * np.pi * TONE_CYCLES * time / POINTS + 0.4)
+    return tone + rng.normal(0.0, math.sqrt(variance), POINTS)
+
+
+def mean_sndr(snr_db, amplitude=AMPLITUDE):
+    # Average the noise over 16 seeds, because one record scatters by about 0.45 dB.
+    ratios = [10.0 ** (-measure(noisy_sine(snr_db, seed, amplitude)).sndr_db / 10.0)
+              for seed in range(SEEDS)]
+    return -10.0 * math.log10(np.mean(ratios))
+
+
+def write_bits(path, bits):
+    path.write_text("".join(f"{bit}\n" for bit in bits))
+
+
+@pytest.mark.parametrize("snr_db", [60.0, 80.0])
+def test_known_snr(snr_db):
+    reading = mean_sndr(snr_db)
+    print(f"spectrum: white noise at {snr_db:.0f} dB reads {reading:.2f} dB")
+    assert abs(reading - snr_db) < 0.5
+
+
+def test_amplitude_factor_of_two_is_caught():
+    reading = mean_sndr(70.0, amplitude=2.0 * AMPLITUDE)
+    print(f"spectrum: doubled tone over 70 dB noise reads {reading:.2f} dB")
+    assert abs(reading - (70.0 + 20.0 * math.log10(2.0))) < 0.5
+    assert abs(reading - 70.0) > 5.0
+
+
+@pytest.mark.parametrize("thd_db", [-60.0, -80.0])
+def test_known_third_harmonic(thd_db):
+    time = np.arange(POINTS)
+    phase = 2.0 * np.pi * TONE_CYCLES * time / POINTS
+    third = AMPLITUDE * 10.0 ** (thd_db / 20.0)
+    samples = AMPLITUDE * np.sin(phase) + third * np.sin(3.0 * phase + 1.0)
+    samples += np.random.default_rng(3).normal(0.0, 1e-6, POINTS)
+    figures = measure(samples)
+    print(f"spectrum: 3rd harmonic at {thd_db:.0f} dBc reads THD {figures.thd_db:.2f} dBc, "
+          f"tone {figures.tone_hz:.1f} Hz")
+    assert abs(figures.thd_db - thd_db) < 0.5
+    assert figures.tone_hz == pytest.approx(TONE_CYCLES * SAMPLE_RATE / POINTS, abs=1.0)
+
+
+def test_worst_corner_order():
+    sndr = [("tt", 84.1), ("ss_cold", 79.3), ("ff_hot", 81.7)]
+    thd = [("tt", -91.0), ("ss_cold", -85.5), ("ff_hot", -88.2)]
+    for results, higher_is_better, expected in ((sndr, True, ("ss_cold", 79.3)),
+                                                (thd, False, ("ss_cold", -85.5))):
+        forward = worst_corner(results, higher_is_better)
+        backward = worst_corner(list(reversed(results)), higher_is_better)
+        mapping = worst_corner(dict(reversed(results)), higher_is_better)
+        print(f"spectrum: worst corner {forward} in both orders")
+        assert forward == backward == mapping == expected
+
+    # check that a swapped min/max is caught
+    assert worst_corner(sndr, higher_is_better=False) == ("tt", 84.1)
+
+
+def test_worst_corner_ties():
+    results = [("ss_hot", 80.0), ("ff_cold", 80.0), ("tt", 85.0)]
+    forward = worst_corner(results)
+    backward = worst_corner(list(reversed(results)))
+    print(f"spectrum: tie goes to {forward}")
+    assert forward == backward == ("ff_cold", 80.0)
+
+
+@pytest.mark.parametrize("results", [[], [("tt", float("nan"))], [("tt", 80.0), ("tt", 81.0)]])
+def test_worst_corner_bad_input(results):
+    print(f"spectrum: worst corner rejects {results}")
+    with pytest.raises(ValueError):
+        worst_corner(results)
+
+
+def test_read_bitstream(tmp_path):
+    bits = (np.random.default_rng(5).random(POINTS) < 0.5).astype(int)
+    path = tmp_path / "bits.txt"
+    write_bits(path, bits)
+    read = read_bitstream(path)
+    print(f"spectrum: read {len(read)} bits back")
+    assert np.array_equal(read, bits)
+
+
+@pytest.mark.parametrize("name, line", [
+    ("bitstream_truncated.txt", 1001),
+    ("bitstream_garbled_digit.txt", 17),
+    ("bitstream_garbled_letter.txt", 24),
+])
+def test_bad_bitstream_files(name, line):
+    with pytest.raises(ValueError, match=f"line {line}:") as error:
+        read_bitstream(CASES / name)
+    print(f"spectrum: {name} raises: {error.value}")
+
+
+@pytest.mark.parametrize("content, line", [("0\n1\n \n", 3), ("0\n1 \n", 2), ("0\n\n1\n", 2)])
+def test_blank_and_spaced_lines(tmp_path, content, line):
+    path = tmp_path / "bits.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError, match=f"line {line}:"):
+        read_bitstream(path, points=1)
+    print(f"spectrum: {content!r} rejected at line {line}")
+
+
+def test_command_line(tmp_path, capsys):
+    # write the ideal loop's bitstream and run the command on it
+    bits = simulate(sine_input(POINTS, TONE_CYCLES, POINTS, -6.0))
+    path = tmp_path / "bits.txt"
+    write_bits(path, bits)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
+    run = subprocess.run([sys.executable, "-m", "okesigma.spectrum", str(path)],
+                         capture_output=True, text=True, env=environment, check=False)
+    print(f"spectrum: command printed {run.stdout.split()}")
+    assert run.returncode == 0
+    values = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert 70.0 < float(values["sndr_db"]) < 95.0
+    assert float(values["thd_db"]) < -70.0
+
+    # check that a bad file fails
+    assert main([str(CASES / "bitstream_truncated.txt")]) != 0
+    assert main([str(tmp_path / "missing.txt")]) != 0
+    assert "line 1001" in capsys.readouterr().err
+
+
+def test_ideal_loop_sndr():
+    settle = 1024
+    u = sine_input(settle + POINTS, TONE_CYCLES, POINTS, -6.0)
+    figures = measure_bitstream(simulate(u))
+    print(f"spectrum: ideal loop at -6 dBFS, {figures.tone_hz:.1f} Hz: "
+          f"SNDR {figures.sndr_db:.2f} dB, THD {figures.thd_db:.2f} dBc")
+    assert 75.0 < figures.sndr_db < 90.0

@@ -1,0 +1,111 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Constant-gm core, K = 4} 0 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit source, 5 uA at 0.6 V overdrive} 130 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 -70 0 1 {name=l3 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l5 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 -100 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -100 0 1 {name=l8 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {quarter of an int1 mirror device, so gm tracks 1/Rb} 130 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 80 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {K = 4} 330 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=R1 w=2e-6 l=167e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rb sets gm = 1/Rb at the unit current} 330 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 90 0 0 {name=l17 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 300 150 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {Start-up} 500 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M5 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, well under 1 uA} 630 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -70 0 1 {name=l21 sig_type=std_logic lab=st}
+C {lab_pin.sym} 620 -100 0 1 {name=l22 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds st low once n1 is up} 630 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -30 0 1 {name=l23 sig_type=std_logic lab=st}
+C {lab_pin.sym} 580 0 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 30 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {kicks vbp down and n1 up} 830 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l27 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 780 0 0 0 {name=l28 sig_type=std_logic lab=st}
+C {lab_pin.sym} 820 30 0 1 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 0 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {Cascode gates} 1000 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -100 0 0 {name=M8 l=10u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {quarter-width diode, 2 overdrives below vdda} 1130 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -130 0 1 {name=l31 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 -100 0 0 {name=l32 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1120 -70 0 1 {name=l33 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1120 -100 0 1 {name=l34 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M9 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l35 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1080 0 0 0 {name=l36 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1120 30 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 0 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M10 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l39 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1280 -100 0 0 {name=l40 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1320 -70 0 1 {name=l41 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1320 -100 0 1 {name=l42 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M11 l=10u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {narrow diode, one cascode Vgs plus 0.35 V} 1330 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -30 0 1 {name=l43 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1280 0 0 0 {name=l44 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1320 30 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {Comparator bias} 1500 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=M12 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 1 {name=l47 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdda}
+T {Estimated wire loads} 0 240 0 0 0.4 0.4 {}
+C {capa.sym} 100 320 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 100 290 0 0 {name=l51 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 350 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 200 320 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 200 290 0 0 {name=l53 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 200 350 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {capa.sym} 300 320 0 0 {name=Cw3 value=5f}
+C {lab_pin.sym} 300 290 0 0 {name=l55 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 300 350 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {capa.sym} 400 320 0 0 {name=Cw4 value=2f}
+C {lab_pin.sym} 400 290 0 0 {name=l57 sig_type=std_logic lab=st}
+C {lab_pin.sym} 400 350 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {capa.sym} 500 320 0 0 {name=Cw5 value=10f}
+C {lab_pin.sym} 500 290 0 0 {name=l59 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 500 350 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {capa.sym} 600 320 0 0 {name=Cw6 value=10f}
+C {lab_pin.sym} 600 290 0 0 {name=l61 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 600 350 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {capa.sym} 700 320 0 0 {name=Cw7 value=10f}
+C {lab_pin.sym} 700 290 0 0 {name=l63 sig_type=std_logic lab=icmp}
+C {lab_pin.sym} 700 350 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 -180 0 0 {name=p2 lab=vss}
+C {opin.sym} -200 -160 0 0 {name=p3 lab=vbp}
+C {opin.sym} -200 -140 0 0 {name=p4 lab=vbpc}
+C {opin.sym} -200 -120 0 0 {name=p5 lab=vbn}
+C {opin.sym} -200 -100 0 0 {name=p6 lab=vbnc}
+C {opin.sym} -200 -80 0 0 {name=p7 lab=icmp}

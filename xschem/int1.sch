@@ -1,0 +1,202 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Integrating nodes} 0 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {gm 160 uS at 20 uA, 3400 um2 for 1/f} 130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=168u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {cross pair 1.2% weaker, so the held state droops} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3 l=20u w=168u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {cross pair 1.2% weaker} 530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {matches M1} 730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M5 l=10u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -170 0 1 {name=l17 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 80 -200 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 -230 0 1 {name=l19 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 -200 0 1 {name=l20 sig_type=std_logic lab=vdda}
+T {8 units, 40 uA into each node} 130 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -120 0 0 {name=M6 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l21 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 80 -120 0 0 {name=l22 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 120 -150 0 1 {name=l23 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 120 -120 0 1 {name=l24 sig_type=std_logic lab=vdda}
+T {cascode, 8 units} 130 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M7 l=10u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -170 0 1 {name=l25 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 680 -200 0 0 {name=l26 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 -230 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 720 -200 0 1 {name=l28 sig_type=std_logic lab=vdda}
+T {8 units} 730 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -120 0 0 {name=M8 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 1 {name=l29 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 680 -120 0 0 {name=l30 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 720 -150 0 1 {name=l31 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 720 -120 0 1 {name=l32 sig_type=std_logic lab=vdda}
+T {cascode} 730 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 0 {name=M9 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 120 0 1 {name=l33 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 380 150 0 0 {name=l34 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 420 180 0 1 {name=l35 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 420 150 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {reset, 0.3 ns against 100 pF} 430 190 0 0 0.2 0.2 {}
+T {Outputs} 1000 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M10 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l37 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1080 100 0 0 {name=l38 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1120 130 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 100 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {copy of M1, gives gm1} 1130 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 20 0 0 {name=M11 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -10 0 1 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 20 0 0 {name=l42 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1120 50 0 1 {name=l43 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1120 20 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {cascode, 0.35 V over M10} 1130 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1420 130 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 100 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {copy of M4} 1430 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 20 0 0 {name=M13 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -10 0 1 {name=l49 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1380 20 0 0 {name=l50 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1420 50 0 1 {name=l51 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1420 20 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {cascode} 1430 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=M14 l=10u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -170 0 1 {name=l53 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1080 -200 0 0 {name=l54 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1120 -230 0 1 {name=l55 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1120 -200 0 1 {name=l56 sig_type=std_logic lab=vdda}
+T {4 units, 20 uA cancels the output DC} 1130 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -120 0 0 {name=M15 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -90 0 1 {name=l57 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 -120 0 0 {name=l58 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1120 -150 0 1 {name=l59 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1120 -120 0 1 {name=l60 sig_type=std_logic lab=vdda}
+T {cascode} 1130 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M16 l=10u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -170 0 1 {name=l61 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1380 -200 0 0 {name=l62 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1420 -230 0 1 {name=l63 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1420 -200 0 1 {name=l64 sig_type=std_logic lab=vdda}
+T {4 units} 1430 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M17 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -90 0 1 {name=l65 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1380 -120 0 0 {name=l66 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1420 -150 0 1 {name=l67 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1420 -120 0 1 {name=l68 sig_type=std_logic lab=vdda}
+T {cascode} 1430 -80 0 0 0.2 0.2 {}
+T {Common-mode replicas} 1700 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=M18 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l69 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1780 100 0 0 {name=l70 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1820 130 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 100 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {node density at 5 uA} 1830 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=M19 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -170 0 1 {name=l73 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1780 -200 0 0 {name=l74 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 -230 0 1 {name=l75 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 -200 0 1 {name=l76 sig_type=std_logic lab=vdda}
+T {1 unit} 1830 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -120 0 0 {name=M20 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -90 0 1 {name=l77 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1780 -120 0 0 {name=l78 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1820 -150 0 1 {name=l79 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1820 -120 0 1 {name=l80 sig_type=std_logic lab=vdda}
+T {cascode} 1830 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=M21 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 2080 100 0 0 {name=l82 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 2120 130 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 100 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {dump node at the input level} 2130 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=M22 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -170 0 1 {name=l85 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 2080 -200 0 0 {name=l86 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 -230 0 1 {name=l87 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2120 -200 0 1 {name=l88 sig_type=std_logic lab=vdda}
+T {1 unit} 2130 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -120 0 0 {name=M23 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -90 0 1 {name=l89 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 2080 -120 0 0 {name=l90 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2120 -150 0 1 {name=l91 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 2120 -120 0 1 {name=l92 sig_type=std_logic lab=vdda}
+T {cascode} 2130 -80 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 300 0 0 0.4 0.4 {}
+C {capa.sym} 100 400 0 0 {name=Cw1 value=50f}
+C {lab_pin.sym} 100 370 0 0 {name=l93 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 100 430 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {capa.sym} 200 400 0 0 {name=Cw2 value=50f}
+C {lab_pin.sym} 200 370 0 0 {name=l95 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 200 430 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {capa.sym} 300 400 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 300 370 0 0 {name=l97 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 300 430 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {capa.sym} 400 400 0 0 {name=Cw4 value=20f}
+C {lab_pin.sym} 400 370 0 0 {name=l99 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 430 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {capa.sym} 500 400 0 0 {name=Cw5 value=10f}
+C {lab_pin.sym} 500 370 0 0 {name=l101 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 500 430 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {capa.sym} 600 400 0 0 {name=Cw6 value=10f}
+C {lab_pin.sym} 600 370 0 0 {name=l103 sig_type=std_logic lab=an}
+C {lab_pin.sym} 600 430 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {capa.sym} 700 400 0 0 {name=Cw7 value=10f}
+C {lab_pin.sym} 700 370 0 0 {name=l105 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 700 430 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {capa.sym} 800 400 0 0 {name=Cw8 value=10f}
+C {lab_pin.sym} 800 370 0 0 {name=l107 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 800 430 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {capa.sym} 900 400 0 0 {name=Cw9 value=10f}
+C {lab_pin.sym} 900 370 0 0 {name=l109 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 900 430 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 400 0 0 {name=Cw10 value=10f}
+C {lab_pin.sym} 1000 370 0 0 {name=l111 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1000 430 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {capa.sym} 1100 400 0 0 {name=Cw11 value=10f}
+C {lab_pin.sym} 1100 370 0 0 {name=l113 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1100 430 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 400 0 0 {name=Cw12 value=10f}
+C {lab_pin.sym} 1200 370 0 0 {name=l115 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 1200 430 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {capa.sym} 1300 400 0 0 {name=Cw13 value=5f}
+C {lab_pin.sym} 1300 370 0 0 {name=l117 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1300 430 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 400 0 0 {name=Cw14 value=5f}
+C {lab_pin.sym} 1400 370 0 0 {name=l119 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 1400 430 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -340 0 0 {name=p3 lab=xp}
+C {iopin.sym} -200 -320 0 0 {name=p4 lab=xn}
+C {iopin.sym} -200 -300 0 0 {name=p5 lab=outp}
+C {iopin.sym} -200 -280 0 0 {name=p6 lab=outn}
+C {ipin.sym} -200 -260 0 0 {name=p7 lab=vbp}
+C {ipin.sym} -200 -240 0 0 {name=p8 lab=vbpc}
+C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}
+C {ipin.sym} -200 -200 0 0 {name=p10 lab=rst}
+C {opin.sym} -200 -180 0 0 {name=p11 lab=vcm}
+C {opin.sym} -200 -160 0 0 {name=p12 lab=vdump}

@@ -1,0 +1,143 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Folded-cascode OTA} 0 -400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=10u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -270 0 1 {name=l1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -330 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 -300 0 1 {name=l4 sig_type=std_logic lab=vdda}
+T {2 units, 10 uA tail} 330 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=l5 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 220 -230 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=vdda}
+T {sense input, 1/f kept low by area} 230 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -170 0 1 {name=l9 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdda}
+T {reference input} 430 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=20u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {7.5 uA sink} 230 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {7.5 uA sink} 430 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l21 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 220 30 0 1 {name=l23 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 220 0 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {cascode} 230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M7 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l25 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 380 0 0 0 {name=l26 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 420 30 0 1 {name=l27 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 420 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {cascode} 430 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -70 0 1 {name=l29 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 180 -100 0 0 {name=l30 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 220 -130 0 1 {name=l31 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 220 -100 0 1 {name=l32 sig_type=std_logic lab=vdda}
+T {mirror cascode} 230 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l33 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 420 -130 0 1 {name=l35 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
+T {mirror cascode} 430 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M10 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 1 {name=l37 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 180 -400 0 0 {name=l38 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 220 -430 0 1 {name=l39 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 -400 0 1 {name=l40 sig_type=std_logic lab=vdda}
+T {half unit, 2.5 uA} 230 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M11 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -370 0 1 {name=l41 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 380 -400 0 0 {name=l42 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 420 -430 0 1 {name=l43 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 420 -400 0 1 {name=l44 sig_type=std_logic lab=vdda}
+T {half unit} 430 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=60u l=60u m=2 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=gp}
+T {10 pF on the gate node sets the dominant pole} 630 -260 0 0 0.2 0.2 {}
+T {Reference branch} 900 -400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=20u w=2u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -170 0 1 {name=l47 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 980 -200 0 0 {name=l48 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1020 -230 0 1 {name=l49 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 -200 0 1 {name=l50 sig_type=std_logic lab=vdda}
+T {32 units carry 1.2 V/Rref} 1030 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M13 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -70 0 1 {name=l51 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 980 -100 0 0 {name=l52 sig_type=std_logic lab=gpc}
+C {lab_pin.sym} 1020 -130 0 1 {name=l53 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1020 -100 0 1 {name=l54 sig_type=std_logic lab=vdda}
+T {cascode as in the DAC cells} 1030 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M14 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l55 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 980 100 0 0 {name=l56 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 130 0 1 {name=l57 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1020 100 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {copy of the input isolation switch} 1030 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=R1 w=2e-6 l=381e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
+C {lab_pin.sym} 1000 220 0 0 {name=l59 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1000 280 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {Rref 49.4 kOhm, Rin scaled by 1.2 and the 2.9% leak} 1030 290 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 400 0 0 0.4 0.4 {}
+C {capa.sym} 100 500 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 100 470 0 0 {name=l61 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 100 530 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {capa.sym} 200 500 0 0 {name=Cw2 value=10f}
+C {lab_pin.sym} 200 470 0 0 {name=l63 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 200 530 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {capa.sym} 300 500 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 300 470 0 0 {name=l65 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 300 530 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {capa.sym} 400 500 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 400 470 0 0 {name=l67 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 400 530 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {capa.sym} 500 500 0 0 {name=Cw5 value=10f}
+C {lab_pin.sym} 500 470 0 0 {name=l69 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 500 530 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {capa.sym} 600 500 0 0 {name=Cw6 value=10f}
+C {lab_pin.sym} 600 470 0 0 {name=l71 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 600 530 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {capa.sym} 700 500 0 0 {name=Cw7 value=10f}
+C {lab_pin.sym} 700 470 0 0 {name=l73 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 700 530 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {capa.sym} 800 500 0 0 {name=Cw8 value=10f}
+C {lab_pin.sym} 800 470 0 0 {name=l75 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 800 530 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {capa.sym} 900 500 0 0 {name=Cw9 value=10f}
+C {lab_pin.sym} 900 470 0 0 {name=l77 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 900 530 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 500 0 0 {name=Cw10 value=10f}
+C {lab_pin.sym} 1000 470 0 0 {name=l79 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1000 530 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {capa.sym} 1100 500 0 0 {name=Cw11 value=10f}
+C {lab_pin.sym} 1100 470 0 0 {name=l81 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1100 530 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 -340 0 0 {name=p3 lab=vref}
+C {opin.sym} -200 -320 0 0 {name=p4 lab=gp}
+C {ipin.sym} -200 -300 0 0 {name=p5 lab=gpc}
+C {ipin.sym} -200 -280 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -200 -260 0 0 {name=p7 lab=vbpc}
+C {ipin.sym} -200 -240 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}
