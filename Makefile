@@ -29,8 +29,14 @@ build/rtl/okesigma_cosim.vvp: rtl/okesigma_logic.sv rtl/okesigma_cosim.sv
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# sign off every configuration, each whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/okesigma.toml
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff: $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 

@@ -7,7 +7,7 @@
 
 * bias and reference
 xbias vdda vss vbp vbpc vbn vbnc icmp bias
-xref vdda vss vref gp gpc vbp vbpc vbn vbnc ref
+xref vdda vss vref gp gpc vbp vbpc vbn vbnc vr vr ref
 xdac vdda vss vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
 * first integrator and its bank

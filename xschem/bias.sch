@@ -8,27 +8,27 @@ T {Constant-gm core, K = 4} 0 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit source, 5 uA at 0.6 V overdrive} 130 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l5 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 -100 0 0 {name=l6 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -100 0 0 {name=l6 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 320 -100 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {quarter of an int1 mirror device, so gm tracks 1/Rb} 130 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {strong inversion, so the loop gain is well above 1 until the operating point} 130 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {K = 4} 330 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=R1 w=2e-6 l=167e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=R1 w=2e-6 l=264e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {Rb sets gm = 1/Rb at the unit current} 330 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 90 0 0 {name=l17 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 300 150 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -39,15 +39,15 @@ C {lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -70 0 1 {name=l21 sig_type=std_logic lab=st}
 C {lab_pin.sym} 620 -100 0 1 {name=l22 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds st low once n1 is up} 630 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 sig_type=std_logic lab=st}
 C {lab_pin.sym} 580 0 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {kicks vbp down and n1 up} 830 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 1 {name=l27 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {kicks the core PMOS gate down and vbn up} 830 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l27 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 780 0 0 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 820 30 0 1 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 0 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1080 -100 0 0 {name=l32 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1120 -70 0 1 {name=l33 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1120 -100 0 1 {name=l34 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M9 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M9 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l35 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1080 0 0 0 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 sig_type=std_logic lab=vss}
@@ -80,6 +80,23 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdda}
+T {Distribution} 1900 -260 0 0 0.4 0.4 {}
+T {The core drives only its own small gates, so it starts fast. The heavy PMOS load of the integrators hangs on this 20 uA diode instead.} 1900 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=M13 l=10u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4 units at 20 uA, same Vsg as a unit} 2030 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -130 0 1 {name=l100 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1980 -100 0 0 {name=l101 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2020 -70 0 1 {name=l102 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2020 -100 0 1 {name=l103 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M14 l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four times the core diode, short L keeps vbn light} 2030 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -30 0 1 {name=l104 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1980 0 0 0 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2020 30 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {capa.sym} 800 320 0 0 {name=Cw8 value=5f}
+C {lab_pin.sym} 800 290 0 0 {name=l108 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 800 350 0 0 {name=l109 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 240 0 0 0.4 0.4 {}
 C {capa.sym} 100 320 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 100 290 0 0 {name=l51 sig_type=std_logic lab=vbp}

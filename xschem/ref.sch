@@ -11,30 +11,30 @@ C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -330 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -300 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {2 units, 10 uA tail} 330 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l5 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 220 -230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=vdda}
-T {sense input, 1/f kept low by area} 230 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sense input, 800 um2 against 1/f} 230 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l9 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {reference input} 430 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=20u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {7.5 uA sink} 230 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA sink, short L keeps vbn light} 230 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {7.5 uA sink} 430 140 0 0 0.2 0.2 {}
+T {10 uA sink, short L keeps vbn light} 430 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
@@ -47,36 +47,36 @@ C {lab_pin.sym} 380 0 0 0 {name=l26 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 30 0 1 {name=l27 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 420 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {cascode} 430 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 -100 0 0 {name=l30 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 220 -130 0 1 {name=l31 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 220 -100 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {mirror cascode} 230 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M9 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l33 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -130 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
 T {mirror cascode} 430 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M10 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M10 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l37 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 180 -400 0 0 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 220 -430 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 -400 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {half unit, 2.5 uA} 230 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M11 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 unit, 5 uA} 230 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M11 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l41 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 380 -400 0 0 {name=l42 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -430 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 -400 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {half unit} 430 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=60u l=60u m=2 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=gp}
-T {10 pF on the gate node sets the dominant pole} 630 -260 0 0 0.2 0.2 {}
+T {1 unit} 430 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=68u l=68u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {7 pF to vss sets the dominant pole. With the unit gates tied to vdda it also divides the supply ramp, so gp starts near its working point instead of slewing down from vdda.} 630 -260 0 0 0.2 0.2 {}
 T {Reference branch} 900 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=20u w=2u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=10u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l47 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 980 -200 0 0 {name=l48 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 -230 0 1 {name=l49 sig_type=std_logic lab=vdda}
@@ -141,3 +141,5 @@ C {ipin.sym} -200 -280 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 -260 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -200 -240 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}
+C {iopin.sym} -200 -200 0 0 {name=p10 lab=vr}
+C {ipin.sym} -200 -180 0 0 {name=p11 lab=fb}

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+# Integrator gain after calibration
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from okesigma import bench  # noqa: E402
+
+DESIGN_GAIN = 1 / 8
+FREQUENCIES = (200e3, 400e3)
+
+
+def ac_deck(settings, code):
+    low, high = FREQUENCIES
+    period = bench.PERIOD
+    gates = bench.parked_gates(code)
+    return f"""okesigma integrator gain at code {code}
+{bench.includes(settings)}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vref_src vref_s 0 1.2
+rref_src vref_s vref 1k
+cpin_vref vref 0 1p
+ecm cm_s 0 vcm 0 1
+rinp cm_s inp 100
+rinn cm_s inn 100
+{bench.static_core(gates)}
+iac1p 0 x1p dc 0 ac 0.5
+iac1n 0 x1n dc 0 ac -0.5
+iac2p 0 x2p dc 0 ac 0
+iac2n 0 x2n dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let node1 = v(x1p)
+let node2 = v(x2p)
+echo "int1_node_v = $&node1"
+echo "int2_node_v = $&node2"
+* The input resistors leak int1's node, so take two frequencies and keep
+* the capacitive part: 1/|H|^2 = (w^2 C^2 + g^2)/gm^2 is linear in w^2.
+ac dec 10 {low:g} {high:g}
+let h1 = mag(i(vam_p) - i(vam_n))
+let last = length(h1) - 1
+let w1 = 2*pi*real(frequency)
+let a1 = {period:g} / sqrt((1/h1[last]^2 - 1/h1[0]^2) / (w1[last]^2 - w1[0]^2))
+print a1
+alter @iac1p[acmag] = 0
+alter @iac1n[acmag] = 0
+alter @iac2p[acmag] = 0.5
+alter @iac2n[acmag] = 0.5
+alter @iac2n[acphase] = 180
+ac dec 10 {low:g} {high:g}
+let h2 = mag(i(vac_p) - i(vac_n))
+let last = length(h2) - 1
+let w2 = 2*pi*real(frequency)
+let a2 = {period:g} / sqrt((1/h2[last]^2 - 1/h2[0]^2) / (w2[last]^2 - w2[0]^2))
+print a2
+.endc
+.end
+"""
+
+
+def value(text, name):
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            return float(parts[1].split()[0].rstrip(","))
+    raise bench.BenchError(f"{name} not printed")
+
+
+def main():
+    settings = bench.environment()
+    vddd = float(settings["SIGNOFF_VDDD"])
+    folder = pathlib.Path(settings["SIGNOFF_DIR"])
+
+    # calibrate on the whole circuit
+    stop = bench.RAMP + 142 * bench.PERIOD
+    text = bench.transient_deck(settings, "okesigma calibration", [], stop, "calibration.txt")
+    bench.run(text, folder, "calibration")
+    table = bench.read_table(folder / "calibration.txt", bench.WATCHED + ["idda", "iddd"])
+    periods, code = bench.calibration_result(table, vddd)
+    print(f"gain: calibration found code {code} after {periods:.2f} periods", flush=True)
+
+    # small-signal gain at that code, half-LSB element on
+    log = bench.run(ac_deck(settings, code), folder, "gain_ac")
+    gain1 = value(log, "a1")
+    gain2 = value(log, "a2")
+    print(f"gain: A1 = {gain1:.5f}, A2 = {gain2:.5f}", flush=True)
+
+    print(f"code = {code}")
+    print(f"int1_gain = {gain1:.5f}")
+    print(f"int2_gain = {gain2:.5f}")
+    print(f"int1_error_pct = {(gain1 / DESIGN_GAIN - 1) * 100:.3f}")
+    print(f"int2_error_pct = {(gain2 / DESIGN_GAIN - 1) * 100:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except bench.BenchError as error:
+        print(f"gain: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+# okesigma
+
+okesigma is a self-calibrating, second-order, current-mode continuous-time
+sigma-delta modulator on IHP SG13G2 for sensor front ends. It samples at
+12.8 MHz with an oversampling ratio of 128, so the signal band is 50 kHz,
+and it targets 70 dB peak SNDR. Two fully differential cascode
+current-mirror integrators (gain gm/(sC)) form a cascade of integrators
+with distributed feedback from a return-to-zero current DAC. Both
+integrators carry a 5-bit cap_cmim bank on one shared code, which a SAR
+calibration sets after reset so that gm/(C fs) meets its design value at
+every corner.
+
+```
+          Rin            int1                 int2
+ inp ---/\/\/--+--[gm1/sC1]--> steer --+--[gm2/sC2]--> comparator --> logic --> bs
+ inn ---/\/\/--+     ^ capbank1        |      ^ capbank2       ^            |
+               |     |                 |      |                |            |
+               +-- DAC1 (32 units) ----+-- DAC2 (6) + cal (6)  strobe       |
+                     ^                        ^                             |
+                     +------------ RZ pulse T/4 to 3T/4 <-------------------+
+   bias (constant gm)     ref (OTA forces vref across Rref)     unit array
+```
+
+The analog section runs from vdda (3.0 to 3.6 V, sg13_hv devices) and the
+logic from vddd (1.08 to 1.32 V, sg13g2_stdcell). The range is -40 to 125 C.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need the tools of this machine (ngspice 45, xschem, Icarus Verilog,
+Yosys with read_slang, OpenSTA) and the IHP SG13G2 PDK in `$PDK_ROOT`.
+`signoff` is a tool that the project needs: it judges every figure against
+the specification, and only a run that ends in SIGNOFF PASS is signed off.
+
+Build everything and run the sign-off:
+
+    make signoff
+
+Run the tests, then the sign-off (this is what CI runs):
+
+    make check
+
+BENCH_TIMES
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, one block a file |
+| spice/ | the analog core above the leaves |
+| rtl/ | the logic and its d_cosim wrapper |
+| python/okesigma/ | loop coefficients, ideal loop, spectrum and SNDR, bench support |
+| benches/ | ngspice decks and command-bench scripts |
+| tb/ | SystemVerilog testbenches |
+| signoff/ | configuration, copy of the locked limits, pending list |
+| tests/ | pytest, cases/ and faults/ |
+| doc/ | design review table and design notes |
