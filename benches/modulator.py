@@ -44,9 +44,8 @@ def main():
     errors = {}
     for name, start, level in (("pos", start_pos, LEVEL), ("neg", start_neg, -LEVEL)):
         frames, bits = bench.bits_at_frames(table, vddd, start, SETTLE + WINDOW)
-        mean = np.mean(2 * bits[SETTLE:] - 1)
-        errors[name] = mean - level
-        print(f"modulator: {name} window mean {mean:+.4f} at {level:+.2f} FS", flush=True)
+        errors[name] = bench.window_error(bits[SETTLE:], level)
+        print(f"modulator: {name} window mean {errors[name] + level:+.4f} at {level:+.2f} FS", flush=True)
 
     # supply currents over conversion
     conversion = table["time"] >= start_pos
@@ -57,7 +56,7 @@ def main():
     print(f"code = {code}")
     print(f"error_pos_fs = {errors['pos']:.5f}")
     print(f"error_neg_fs = {errors['neg']:.5f}")
-    print(f"track_error_fs = {max(abs(errors['pos']), abs(errors['neg'])):.5f}")
+    print(f"track_error_fs = {bench.track_error(errors['pos'], errors['neg']):.5f}")
     print(f"idda_ua = {idda * 1e6:.3f}")
     print(f"iddd_ua = {iddd * 1e6:.3f}")
     print(f"analog_mw = {idda * vdd * 1e3:.4f}")

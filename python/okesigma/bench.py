@@ -86,13 +86,13 @@ vcal cal_s 0 {'{vddd}' if cal_en else '0'}
 rcal cal_s cal_en_a 100
 {code_sources}
 
-.model to_digital adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=1e-12 fall_delay=1e-12)
+.model to_digital adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10e-12 fall_delay=10e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1e-15 t_rise=50p t_fall=50p)
 abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_l rst_n_a clk_a]
 + [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk] to_digital
 alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 + [{outputs}] okesigma_logic
-.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
+.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12
 abridge_out [{outputs}]
 + [{analog}] to_analog
 """
@@ -158,7 +158,10 @@ def read_table(path, names):
     if len(lines) < 3:
         raise BenchError(f"{path} holds no data")
     header = lines[0].split()
-    data = np.loadtxt(lines[1:])
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(header):
         raise BenchError(f"{path} has {data.shape} values for {len(header)} names")
     table = {"time": data[:, 0]}
@@ -239,7 +242,7 @@ def parked_gates(code, half=True):
     return gates
 
 
-OPTIONS = "option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10"
+OPTIONS = "option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 WATCHED = ["bs_l", "frame_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 
@@ -274,3 +277,18 @@ def calibration_result(table, vddd):
     periods = (done[0] - RAMP) / PERIOD
     code = code_at(table, done[0] + PERIOD, vddd)
     return periods, code
+
+
+def window_error(bits, level):
+    # bitstream mean as a signed fraction of FS, less the input level
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise BenchError("bitstream is empty or holds values other than 0 and 1")
+    return float(np.mean(2 * bits - 1) - level)
+
+
+def track_error(*errors):
+    # worst magnitude of the window errors, independent of their order
+    if not errors:
+        raise BenchError("no window errors")
+    return max(abs(error) for error in errors)
