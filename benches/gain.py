@@ -34,6 +34,8 @@ iac2n 0 x2n dc 0 ac 0
 
 .control
 set num_threads=1
+* A shunt on every node keeps the floating bank nodes of off switches defined.
+option rshunt=1e12
 op
 let node1 = v(x1p)
 let node2 = v(x2p)

@@ -61,6 +61,8 @@ xswc vdda 0 pc nc x2p x2n vdump g_pc_up g_pc_dn g_pc_dump g_nc_up g_nc_dn g_nc_d
 
 .control
 set num_threads=1
+* A shunt on every node keeps the floating bank nodes of off switches defined.
+option rshunt=1e12
 op
 let node = v(x1p)
 let node_n = v(x1n)
@@ -96,7 +98,7 @@ let ref = sqrt(rarea[rlast] + rpower[rlast]*(50k - noise3.frequency[rlast]))*1.0
 let ref_uv = ref*1e6
 echo "ref_uvrms = $&ref_uv"
 
-let total_uv = sqrt(main_uv^2 + ref_uv^2)
+let total_uv = sqrt(noise1.front_uv^2 + ref_uv^2)
 echo "vin_uvrms = $&total_uv"
 
 * device shares of the first run, in V^2 at the output

@@ -26,34 +26,7 @@ module tb_reset;
     wire [4:0] code;
     wire half, bs, frame, cal_done;
 
-    okesigma_logic dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .cal_en(cal_en),
-        .code_in(code_in),
-        .cmp(cmp),
-        .strobe(strobe),
-        .dac1_up(dac1_up),
-        .dac1_dn(dac1_dn),
-        .dac1_dump(dac1_dump),
-        .dac2_up(dac2_up),
-        .dac2_dn(dac2_dn),
-        .dac2_dump(dac2_dump),
-        .calc_up(calc_up),
-        .calc_dn(calc_dn),
-        .calc_dump(calc_dump),
-        .int1_rst(int1_rst),
-        .int2_rst(int2_rst),
-        .steer_straight(steer_straight),
-        .steer_swap(steer_swap),
-        .steer_dump(steer_dump),
-        .in_en(in_en),
-        .code(code),
-        .half(half),
-        .bs(bs),
-        .frame(frame),
-        .cal_done(cal_done)
-    );
+    okesigma_logic dut (.*);
 
     wire [OUTPUT_COUNT-1:0] outputs = {strobe, dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
                                        calc_up, calc_dn, calc_dump, int1_rst, int2_rst,

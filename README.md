@@ -5,24 +5,27 @@ sigma-delta modulator on IHP SG13G2 for sensor front ends. It samples at
 12.8 MHz with an oversampling ratio of 128, so the signal band is 50 kHz,
 and it targets 70 dB peak SNDR. Two fully differential cascode
 current-mirror integrators (gain gm/(sC)) form a cascade of integrators
-with distributed feedback from a return-to-zero current DAC. Both
-integrators carry a 5-bit cap_cmim bank on one shared code, which a SAR
-calibration sets after reset so that gm/(C fs) meets its design value at
-every corner.
+with distributed feedback from a return-to-zero current DAC, whose pulse runs
+from T/4 to 3T/4. Both integrators carry a 5-bit cap_cmim bank on one shared
+code, which a SAR calibration sets after reset so that gm/(C fs) meets its
+design value of 1/8 at every corner.
 
 ```
-          Rin            int1                 int2
- inp ---/\/\/--+--[gm1/sC1]--> steer --+--[gm2/sC2]--> comparator --> logic --> bs
- inn ---/\/\/--+     ^ capbank1        |      ^ capbank2       ^            |
-               |     |                 |      |                |            |
-               +-- DAC1 (32 units) ----+-- DAC2 (6) + cal (6)  strobe       |
-                     ^                        ^                             |
-                     +------------ RZ pulse T/4 to 3T/4 <-------------------+
-   bias (constant gm)     ref (OTA forces vref across Rref)     unit array
+            Rin 40k          int1                        int2
+ inp ----/\/\/--+--x1--[gm1/sC1]-->steer--+--x2--[gm2/sC2]--> comparator --> logic --> bs
+ inn ----/\/\/--+   |   capbank1          |   |  capbank2        ^ strobe       |
+                    |                     |   |                  |              |
+              DAC1 (32 units)       DAC2 (6) + cal cell (6)      +--------------+
+                    ^                     ^                                     |
+                    +------ RZ pulse T/4..3T/4, up / dn / dump <----------------+
+ bias (constant gm, 20 uA distribution)   ref (OTA forces vref across Rref)   unit array
 ```
 
 The analog section runs from vdda (3.0 to 3.6 V, sg13_hv devices) and the
-logic from vddd (1.08 to 1.32 V, sg13g2_stdcell). The range is -40 to 125 C.
+logic from vddd (1.08 to 1.32 V, sg13g2_stdcell), from -40 to 125 C. Every
+leaf block is an xschem schematic in `xschem/`, the level above is
+`spice/okesigma.spice`, and the logic in `rtl/` runs inside the transistor
+benches through ngspice's d_cosim with Icarus.
 
 ## Results
 
@@ -31,15 +34,17 @@ RESULTS_TABLE
 ## Set-up
 
 You need the tools of this machine (ngspice 45, xschem, Icarus Verilog,
-Yosys with read_slang, OpenSTA) and the IHP SG13G2 PDK in `$PDK_ROOT`.
-`signoff` is a tool that the project needs: it judges every figure against
-the specification, and only a run that ends in SIGNOFF PASS is signed off.
+Yosys with read_slang, OpenSTA), Python 3 with numpy and pytest, and the IHP
+SG13G2 PDK in `$PDK_ROOT`. `signoff` is a tool that the project needs: it
+judges every figure against the specification, and only a run that ends in
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list in `signoff/pending`.
 
-Build everything and run the sign-off:
+Build the netlists and the logic, then run the sign-off:
 
     make signoff
 
-Run the tests, then the sign-off (this is what CI runs):
+Build everything, run the tests, then the sign-off (this is what CI runs):
 
     make check
 
