@@ -108,6 +108,14 @@ C {lab_pin.sym} 1380 -120 0 0 {name=l66 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1420 -150 0 1 {name=l67 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1420 -120 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {cascode} 1430 -80 0 0 0.2 0.2 {}
+T {Kick-back filter} 1700 -300 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C1 w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l300 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1800 30 0 0 {name=l301 sig_type=std_logic lab=vss}
+T {100 fF holds the output while the comparator latch kicks back, so the cascode source never steps} 1830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C2 w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l302 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2000 30 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 300 0 0 0.4 0.4 {}
 C {capa.sym} 100 400 0 0 {name=Cw1 value=20f}
 C {lab_pin.sym} 100 370 0 0 {name=l69 sig_type=std_logic lab=xp}
