@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff check clean
+.PHONY: all netlists rtl test signoff check clean plots
 
 all: netlists rtl
 
@@ -42,3 +42,9 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots; RUN is a modulator run folder of a sign-off
+RUN ?= build/signoff/okesigma/spec/modulator/tt
+plots:
+	$(PYTHON) doc/plot_spectrum.py doc/ideal_loop_spectrum.png
+	$(PYTHON) doc/plot_modulator.py $(RUN)/modulator.txt doc/modulator_tt.png --label "whole circuit on the schematic, tt, sign-off run"

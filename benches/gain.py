@@ -27,6 +27,10 @@ ecm cm_s 0 vcm 0 1
 rinp cm_s inp 100
 rinn cm_s inn 100
 {bench.static_core(gates)}
+* DC servos: with no loop around them the integrators' offsets would drive
+* them to a rail in the operating point, while 1 kH is open at 200 kHz.
+lservo1 x1p x1n 1k
+lservo2 x2p x2n 1k
 iac1p 0 x1p dc 0 ac 0.5
 iac1n 0 x1n dc 0 ac -0.5
 iac2p 0 x2p dc 0 ac 0
