@@ -29,7 +29,43 @@ benches through ngspice's d_cosim with Icarus.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaves with junction areas
+and estimated wire loads) simulated by `signoff sim` or `signoff run` on
+this configuration on 2026-12-21, at tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V,
+1.08 V, -40 C, slow resistors and capacitors) and ff_hot (3.6 V, 1.32 V,
+125 C, fast resistors and capacitors). Mismatch rows use five fixed-seed
+samples at tt. Nothing here comes from a model or a drawn layout yet.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_typical, function | track error at most 0.04 FS | no figure: the whole-circuit transient stops with "timestep too small" at 30.9 us at tt (doc/notes/modulator_timestep.md) | open |
+| cal_time | at most 160 periods | 137.95 periods at every corner (printed by the gain bench, same logic and transient) | open, the modulator run stops |
+| bitstream_pos, bitstream_neg and mismatch | within 0.04 FS | no figure at tt, sample 5 stops at 13.4 us | open |
+| int1_gain | within 3% | +0.71% tt, +0.89% ss_cold, -0.29% ff_hot (codes 19, 11, 30) | met |
+| int1_gain_mismatch | within 3% | +0.10% to +1.37% | met |
+| int2_gain | within 3% | -0.81% tt, -0.41% ss_cold, -2.02% ff_hot | met |
+| int2_gain_mismatch | within 3% | -1.37% to -0.08% | met |
+| int1_gain_stretch, int2_gain_stretch | within 1.5% | int2 at ff_hot is -2.02% | stretch, missed |
+| noise (.noise estimate) | at most 60 uVrms | 66.3 tt, 61.2 ss_cold, 75.5 ff_hot | open |
+| power | at most 2.4 mW | 1.67 mW at tt (1.53 vdda, 0.07 vddd cells, 0.06 logic estimate from OpenSTA) | met |
+| ref_stability | at least 60 deg | 60.3 deg worst (ss_cold), up to 63.6 | met |
+| startup | at most 10 us | 2.89 us worst (ff_hot, 1 us ramp) | met |
+| startup_mismatch | at most 10 us | 2.63 us worst | met |
+| startup_wait (project) | at most 0.1% | 1.34% tt, 2.62% ff_hot | open |
+| pulse_skew (project) | within 0.4 ns | -0.30 tt, -0.10 ss_cold, -0.39 ff_hot ns | met |
+| comparator_decisions (project) | 0 | 0 at every corner | met |
+| comparator_delay (project) | at most 19.5 ns | 13.5 to 15.0 ns | met |
+| sndr, thd, model_agreement | | the model is not written yet | open |
+| logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
+
+The gain figures at the corners are those of the CI run. The mismatch gain
+figures come from the gain bench's AC deck with its DC servos, run on that
+CI run's calibration codes, because the servos were added after it started
+(doc/notes/gain_bench_servo.md). Calibration also runs in Icarus against a
+behavioural plant in `tb/tb_calibration.sv`, and the ideal loop in Python
+gives 84.2 dB SNDR at -6 dBFS (doc/ideal_loop_spectrum.png, made by
+`doc/plot_spectrum.py`). The open rows and their reasons are listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -48,7 +84,21 @@ Build everything, run the tests, then the sign-off (this is what CI runs):
 
     make check
 
-BENCH_TIMES
+## Bench run times
+
+Times of one run on one thread, from the sign-off runs above with eight or
+more runs sharing the 8 cores.
+
+| Bench | Runs in a sign-off | Time of one run |
+|---|---|---|
+| modulator (calibration, then 288 periods at +0.5 and -0.5 FS) | 8 | about 45 to 90 min (the tt run stopped after 43 min) |
+| gain (calibration, then .ac) | 8 | 12 to 16 min |
+| power (calibration, then 64 periods) | 1 | about 15 min |
+| noise, ref_loop, startup, skew, comparator | 3 to 16 | under 1 min |
+
+A whole `make check` therefore takes about an hour on 8 cores, above the
+30-minute aim, because each modulator run carries about 420 PSP devices
+through 714 periods.
 
 ## Files
 
