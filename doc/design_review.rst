@@ -106,4 +106,7 @@ row. The right-hand column names the row or run that must show each fix.
        which cuts the droop share by more than half. The remaining error
        shows as the difference between the calibrated code and the
        small-signal gain.
-     - ``int1_gain`` and ``int2_gain`` at every corner.
+     - ``int1_gain`` and ``int2_gain`` at every corner and over mismatch.
+       After calibration int1 reads +0.71% at tt, +0.89% at ss_cold,
+       -0.29% at ff_hot and -0.1% to +1.4% over five samples, so the
+       larger post-search capacitor was not added.
