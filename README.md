@@ -38,9 +38,11 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical, function | track error at most 0.04 FS | no figure: the whole-circuit transient stops with "timestep too small" at 30.9 us at tt (doc/notes/modulator_timestep.md) | open |
-| cal_time | at most 160 periods | 137.95 periods at every corner (printed by the gain bench, same logic and transient) | open, the modulator run stops |
-| bitstream_pos, bitstream_neg and mismatch | within 0.04 FS | no figure at tt, sample 5 stops at 13.4 us | open |
+| function_typical | track error at most 0.04 FS | no figure: the tt transient stops with "timestep too small" at 30.9 us (doc/notes/modulator_timestep.md) | open |
+| function | track error at most 0.04 FS | 0.0078 FS at ff_hot (code 30); tt stops at 30.9 us and ss_cold at 54.5 us | open |
+| cal_time | at most 160 periods | 137.95 periods at ff_hot in the modulator bench, and at every corner in the gain bench | open, tt stops |
+| bitstream_pos, bitstream_neg | within 0.04 FS | +0.000 and -0.008 FS at ff_hot | open, tt stops |
+| bitstream mismatch rows | within 0.04 FS | samples 1, 2, 4 and 5 stop between 13.4 and 42.0 us | open |
 | int1_gain | within 3% | +0.71% tt, +0.89% ss_cold, -0.29% ff_hot (codes 19, 11, 30) | met |
 | int1_gain_mismatch | within 3% | +0.10% to +1.37% | met |
 | int2_gain | within 3% | -0.81% tt, -0.41% ss_cold, -2.02% ff_hot | met |
@@ -64,7 +66,10 @@ CI run's calibration codes, because the servos were added after it started
 (doc/notes/gain_bench_servo.md). Calibration also runs in Icarus against a
 behavioural plant in `tb/tb_calibration.sv`, and the ideal loop in Python
 gives 84.2 dB SNDR at -6 dBFS (doc/ideal_loop_spectrum.png, made by
-`doc/plot_spectrum.py`). The open rows and their reasons are listed in
+`doc/plot_spectrum.py`). doc/modulator_ff_hot.png, made by
+`doc/plot_modulator.py` from the ff_hot modulator run, shows calibration
+ending at 137.95 periods and the bitstream mean settling on +0.5 and then
+-0.5 FS. The open rows and their reasons are listed in
 `signoff/pending`.
 
 ## Set-up
