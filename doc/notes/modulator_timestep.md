@@ -13,7 +13,8 @@ larger gmin and more iterations per time point did not move the stop. An earlier
 comparator before the bias rework, converted +0.5 FS for about 68 periods
 with a bitstream density near 3/4, which is a mean near +0.5.
 
-The stops are repeatable, so the sign-off lists the modulator rows as open.
+The tt stop came at the same simulated time in two identical runs, so the
+stops are repeatable, and the sign-off lists the modulator rows as open.
 The next step is to take the comparator decision into the logic through a
 kit buffer and a bridge with a 1 ns delay, so the digital event lands well
 after the regeneration, and to check the latch's follower devices for the
