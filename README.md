@@ -38,11 +38,11 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical | track error at most 0.04 FS | no figure: the tt transient stops with "timestep too small" at 30.9 us (doc/notes/modulator_timestep.md) | open |
-| function | track error at most 0.04 FS | 0.0078 FS at ff_hot (code 30); tt stops at 30.9 us and ss_cold at 54.5 us | open |
-| cal_time | at most 160 periods | 137.95 periods at ff_hot in the modulator bench, and at every corner in the gain bench | open, tt stops |
-| bitstream_pos, bitstream_neg | within 0.04 FS | +0.000 and -0.008 FS at ff_hot | open, tt stops |
-| bitstream mismatch rows | within 0.04 FS | samples 1, 2, 4 and 5 stop between 13.4 and 42.0 us | open |
+| function_typical | track error at most 0.04 FS | no figure yet: in the sign-off run the tt transient stopped with "timestep too small" at 30.9 us (doc/notes/modulator_timestep.md) | not shown |
+| function | track error at most 0.04 FS | 0.0078 FS at ff_hot (code 30); tt stopped at 30.9 us and ss_cold at 54.5 us | not shown at tt and ss_cold |
+| cal_time | at most 160 periods | 137.95 periods at ff_hot and in mismatch sample 3, and at every corner in the gain bench | not shown at tt and ss_cold |
+| bitstream_pos, bitstream_neg | within 0.04 FS | +0.000 and -0.008 FS at ff_hot | not shown at tt and ss_cold |
+| bitstream mismatch rows | within 0.04 FS | -0.008 and -0.008 FS in sample 3 (code 18); samples 1, 2, 4 and 5 stopped between 13.4 and 42.0 us | not shown |
 | int1_gain | within 3% | +0.71% tt, +0.89% ss_cold, -0.29% ff_hot (codes 19, 11, 30) | met |
 | int1_gain_mismatch | within 3% | +0.10% to +1.37% | met |
 | int2_gain | within 3% | -0.81% tt, -0.41% ss_cold, -2.02% ff_hot | met |
@@ -59,6 +59,12 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 | comparator_delay (project) | at most 19.5 ns | 13.5 to 15.0 ns | met |
 | sndr, thd, model_agreement | | the model is not written yet | open |
 | logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
+
+After that run the comparator decision was taken to the logic through
+10 kOhm and 50 fF in the benches (doc/notes/modulator_timestep.md). The
+sample 5 deck that had stopped at 13.4 us then ran through 15 us and
+calibrated to the same code (19). No whole modulator run has been made
+since that change, so the modulator rows are not shown here.
 
 The gain figures at the corners are those of the CI run. The mismatch gain
 figures come from the gain bench's AC deck with its DC servos, run on that

@@ -13,9 +13,13 @@ larger gmin and more iterations per time point did not move the stop. An earlier
 comparator before the bias rework, converted +0.5 FS for about 68 periods
 with a bitstream density near 3/4, which is a mean near +0.5.
 
-The tt stop came at the same simulated time in two identical runs, so the
-stops are repeatable, and the sign-off lists the modulator rows as open.
-The next step is to take the comparator decision into the logic through a
-kit buffer and a bridge with a 1 ns delay, so the digital event lands well
-after the regeneration, and to check the latch's follower devices for the
-edge that reaches int2.
+The tt stop came at the same simulated time in two identical runs, and the
+sample 5 deck, run again, stopped at exactly 13.4471 us, so the stops are
+repeatable. A 1 ns delay in the comparator's bridge left that stop where it
+was, so the digital event itself is not the cause. Taking the decision to
+the bridge through 10 kOhm and 50 fF, which slows the edge that the bridge
+and the logic see to about 0.5 ns, let the same deck run through 15 us and
+calibrate to the same code. The benches now do that. It adds about 0.35 ns
+to the decision, against 3.7 ns of margin to the T/4 sampling edge at the
+comparator's slowest corner. Whether every modulator run now completes is
+not shown yet.
