@@ -12,6 +12,17 @@ DESIGN_GAIN = 1 / 8
 FREQUENCIES = (200e3, 400e3)
 
 
+def gain_lines(name, probe_p, probe_n, low, high, period):
+    # A = T gm/C from the change of 1/|H|^2 between the sweep's ends
+    return f"""ac dec 10 {low:g} {high:g}
+let h = mag(i({probe_p}) - i({probe_n}))
+let last = length(h) - 1
+let w = 2*pi*real(frequency)
+let {name} = {period:g} / sqrt((1/h[last]^2 - 1/h[0]^2) / (w[last]^2 - w[0]^2))
+print {name}
+"""
+
+
 def ac_deck(settings, code):
     low, high = FREQUENCIES
     period = bench.PERIOD
@@ -47,24 +58,12 @@ echo "int1_node_v = $&node1"
 echo "int2_node_v = $&node2"
 * The input resistors leak int1's node, so take two frequencies and keep
 * the capacitive part: 1/|H|^2 = (w^2 C^2 + g^2)/gm^2 is linear in w^2.
-ac dec 10 {low:g} {high:g}
-let h1 = mag(i(vam_p) - i(vam_n))
-let last = length(h1) - 1
-let w1 = 2*pi*real(frequency)
-let a1 = {period:g} / sqrt((1/h1[last]^2 - 1/h1[0]^2) / (w1[last]^2 - w1[0]^2))
-print a1
-alter @iac1p[acmag] = 0
+{gain_lines("a1", "vam_p", "vam_n", low, high, period)}alter @iac1p[acmag] = 0
 alter @iac1n[acmag] = 0
 alter @iac2p[acmag] = 0.5
 alter @iac2n[acmag] = 0.5
 alter @iac2n[acphase] = 180
-ac dec 10 {low:g} {high:g}
-let h2 = mag(i(vac_p) - i(vac_n))
-let last = length(h2) - 1
-let w2 = 2*pi*real(frequency)
-let a2 = {period:g} / sqrt((1/h2[last]^2 - 1/h2[0]^2) / (w2[last]^2 - w2[0]^2))
-print a2
-.endc
+{gain_lines("a2", "vac_p", "vac_n", low, high, period)}.endc
 .end
 """
 
