@@ -60,7 +60,7 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 | sndr, thd, model_agreement | | the model is not written yet | open |
 | logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
 
-After that run the comparator decision was taken to the logic through
+After the sign-off run the comparator decision was taken to the logic through
 10 kOhm and 50 fF in the benches (doc/notes/modulator_timestep.md). The
 sample 5 deck that had stopped at 13.4 us then ran through 15 us and
 calibrated to the same code (19). No whole modulator run has been made
