@@ -63,8 +63,11 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 After the sign-off run the comparator decision was taken to the logic through
 10 kOhm and 50 fF in the benches (doc/notes/modulator_timestep.md). The
 sample 5 deck that had stopped at 13.4 us then ran through 15 us and
-calibrated to the same code (19). No whole modulator run has been made
-since that change, so the modulator rows are not shown here.
+calibrated to the same code (19), and a tt deck with it ran to 32 us, past
+the 30.9 us stop, calibrated to code 19 in 137.95 periods and gave a
+bitstream mean of exactly +0.5 over the first 224 periods of the +0.5 FS
+window. No whole 714-period modulator run has been made since that change,
+so the modulator rows are not shown here.
 
 The gain figures at the corners are those of the CI run. The mismatch gain
 figures come from the gain bench's AC deck with its DC servos, run on that

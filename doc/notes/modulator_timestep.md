@@ -22,5 +22,5 @@ the bridge through 10 kOhm and 50 fF, which slows the edge that the bridge
 and the logic see to about 0.5 ns, let the same deck run through 15 us and
 calibrate to the same code. The benches now do that. It adds about 0.35 ns
 to the decision, against 3.7 ns of margin to the T/4 sampling edge at the
-comparator's slowest corner. Whether every modulator run now completes is
-not shown yet.
+comparator's slowest corner. A tt deck with the change also ran to 32 us, past its
+30.9 us stop. Whether every modulator run now completes is not shown yet.
