@@ -95,16 +95,10 @@ def main():
     gain2 = value(log, "a2")
     print(f"gain: A1 = {gain1:.5f}, A2 = {gain2:.5f}", flush=True)
 
-    print(f"code = {code}")
-    print(f"int1_gain = {gain1:.5f}")
-    print(f"int2_gain = {gain2:.5f}")
-    print(f"int1_error_pct = {(gain1 / DESIGN_GAIN - 1) * 100:.3f}")
-    print(f"int2_error_pct = {(gain2 / DESIGN_GAIN - 1) * 100:.3f}")
+    bench.report({"code": code, "int1_gain": gain1, "int2_gain": gain2,
+                  "int1_error_pct": (gain1 / DESIGN_GAIN - 1) * 100,
+                  "int2_error_pct": (gain2 / DESIGN_GAIN - 1) * 100})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except bench.BenchError as error:
-        print(f"gain: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guarded("gain", main)

@@ -52,19 +52,11 @@ def main():
     idda = np.mean(table["idda"][conversion])
     iddd = np.mean(table["iddd"][conversion])
 
-    print(f"cal_periods = {cal_periods:.3f}")
-    print(f"code = {code}")
-    print(f"error_pos_fs = {errors['pos']:.5f}")
-    print(f"error_neg_fs = {errors['neg']:.5f}")
-    print(f"track_error_fs = {bench.track_error(errors['pos'], errors['neg']):.5f}")
-    print(f"idda_ua = {idda * 1e6:.3f}")
-    print(f"iddd_ua = {iddd * 1e6:.3f}")
-    print(f"analog_mw = {idda * vdd * 1e3:.4f}")
+    bench.report({"cal_periods": cal_periods, "code": code,
+                  "error_pos_fs": errors["pos"], "error_neg_fs": errors["neg"],
+                  "track_error_fs": bench.track_error(errors["pos"], errors["neg"]),
+                  "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": idda * vdd * 1e3})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except bench.BenchError as error:
-        print(f"modulator: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guarded("modulator", main)

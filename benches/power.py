@@ -71,17 +71,10 @@ def main():
     print(f"power: code {code}, vdda {idda * 1e6:.1f} uA, vddd {iddd * 1e6:.1f} uA, "
           f"logic estimate {logic * 1e3:.4f} mW", flush=True)
 
-    print(f"idda_ua = {idda * 1e6:.3f}")
-    print(f"iddd_ua = {iddd * 1e6:.3f}")
-    print(f"analog_mw = {analog * 1e3:.4f}")
-    print(f"buffers_mw = {buffers * 1e3:.4f}")
-    print(f"logic_estimate_mw = {logic * 1e3:.4f}")
-    print(f"total_mw = {(analog + buffers + logic) * 1e3:.4f}")
+    bench.report({"idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": analog * 1e3,
+                  "buffers_mw": buffers * 1e3, "logic_estimate_mw": logic * 1e3,
+                  "total_mw": (analog + buffers + logic) * 1e3})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except bench.BenchError as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.guarded("power", main)

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
@@ -297,3 +298,18 @@ def track_error(*errors):
     if not errors:
         raise BenchError("no window errors")
     return max(abs(error) for error in errors)
+
+
+def report(figures):
+    # print each figure as "name = value" for signoff
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def guarded(name, main):
+    # run a bench script and turn a bench failure into exit status 1
+    try:
+        main()
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
