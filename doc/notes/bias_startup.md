@@ -16,3 +16,5 @@ moved from vdda to vss, so gp starts near its working point. In the full
 circuit the bias and unit current now settle about 2.6 us after the ramp.
 The 0.1% point at the end of the 32-period wait is still missed (1.3% at the
 typical corner).
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -8,3 +8,5 @@ int2's outputs have only wiring and junction capacitance, so the latch edge
 drove them hard. Adding gmin or more Newton iterations did not move the stop;
 100 fF of MIM from each int2 output to vss did, in the deck that had failed
 at 4.07 us. The capacitors are now part of int2.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -9,3 +9,5 @@ now connect straight to a PMOS cross-coupled pair precharged to vdda, and
 NMOS clamps hold the losing node near 1.3 V so the sinks stay saturated.
 Differential PMOS detectors read the decision, because the losing node never
 goes below the clamp level.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -9,3 +9,5 @@ Larger diode pairs or 1.25 uA in each input slowed the input node until a
 decision after a large step failed at the hot corners, and a larger latch
 pushed the worst delay to 18 ns or more. A latch enabled by a bias-current
 timer was tried as well and gained too little for its extra delay.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

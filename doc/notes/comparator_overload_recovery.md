@@ -8,3 +8,5 @@ so the bench now follows a 20 uA period either with one of the same sign or
 with the opposite 20 uA, which the comparator resolves. The circuit was not
 changed for this, and a step from 20 uA to an opposite 1 uA needs two
 periods.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -10,3 +10,5 @@ impossible delay.
 
 The bridges and d_cosim now have 10 ps delays. The same deck then runs
 through the decision and on.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

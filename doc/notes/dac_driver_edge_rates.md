@@ -8,3 +8,5 @@ switches then sat fully on and the current stayed at half height for up to a
 nanosecond. The make devices are now 0.4 to 0.8 um wide at minimum length and
 the break devices 0.3/1.5 um. The PMOS gates cross at 0.2 to 0.8 V and the
 NMOS gates at 2.1 to 2.9 V, ps moves less than 0.1 V and ns less than 20 mV.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

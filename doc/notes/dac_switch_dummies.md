@@ -8,3 +8,5 @@ the dummy charge arrived before the switch charge instead of with it. The
 dummies were removed. The switches are kept small and the up and dump paths
 are identical, so the charge of one edge is returned by the other, and the
 net charge error stays below 0.005 ns of pulse at every corner.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -9,3 +9,5 @@ offset drove int2 towards a rail, because each integrator's DC gain is near
 1 kH inductor across its nodes, which is open at 200 and 400 kHz. At the
 typical corner the figures moved by less than 0.02%, and the first mismatch
 sample read A2 1.0% low instead of 80%.
+
+The figures come from the gain decks of the sign-off run of 2026-12-21, rerun on the schematic netlists.

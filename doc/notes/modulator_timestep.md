@@ -24,3 +24,5 @@ calibrate to the same code. The benches now do that. It adds about 0.35 ns
 to the decision, against 3.7 ns of margin to the T/4 sampling edge at the
 comparator's slowest corner. A tt deck with the change also ran to 32 us, past its
 30.9 us stop. Whether every modulator run now completes is not shown yet.
+
+The stop times and figures come from the sign-off run of 2026-12-21 and from reruns of its decks, all on the schematic netlists.

@@ -7,3 +7,5 @@ plausible (17.7 uV/rtHz at 1 Hz and 188 nV/rtHz white). The noise bench
 therefore integrates the input-referred spectrum itself with integ() and adds
 the white density from the last point up to 50 kHz. The per-device totals of
 the integrated plot are printed only as relative shares.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -6,3 +6,5 @@ goes straight into the DAC unit current. The pair was enlarged to trade
 noise against the pole that its gate capacitance adds at the Rref node. At
 100u/8u the phase margin fell to 45 degrees, so the pair was set at 40u/4u,
 which keeps 60 degrees at the typical corner.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

@@ -10,3 +10,5 @@ OTA branch current raised to 5 uA and the capacitor cut to 6 pF. The unit
 current now settles within about 2 us of the ramp end. The phase margin went
 from 73 to 62 degrees, which still meets the 60 degree row at the typical
 corner.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

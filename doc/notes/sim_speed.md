@@ -10,3 +10,5 @@ cross-coupled hv pair whose nodes are the outputs), which took a third off
 the run time in a 4.6 us comparison run. The options are gear integration
 with reltol 1e-3, and loosening them further was kept out because the
 integrators' charge is what the benches measure.
+
+The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.
