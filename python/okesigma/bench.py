@@ -89,16 +89,19 @@ rcal cal_s cal_en_a 100
 
 .model to_digital adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10e-12 fall_delay=10e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1e-15 t_rise=50p t_fall=50p)
-* The decision reaches the logic through 10 kOhm and 50 fF. With the bare
-* inverter edge on the bridge the transient stopped with "timestep too small"
-* during comparator regeneration; the 0.5 ns it adds is far inside T/4.
+* The decision reaches the logic through 10 kOhm and 50 fF, which gives the
+* bridge a 0.5 ns edge instead of the bare inverter's; it is far inside T/4.
 rcmp cmp_l cmp_f 10k
 ccmp cmp_f 0 50f
 abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_f rst_n_a clk_a]
 + [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk] to_digital
 alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 + [{outputs}] okesigma_logic
-.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12
+* The 0.3 ns output delay stands for the flops' clock-to-output. Icarus can't
+* step back, so with a shorter delay d_cosim cut the analog step after each
+* clock edge, and a step rejected after such a cut stopped the run with
+* "time reversal".
+.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3e-9
 abridge_out [{outputs}]
 + [{analog}] to_analog
 """
@@ -248,7 +251,9 @@ def parked_gates(code, half=True):
     return gates
 
 
-OPTIONS = "option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
+# Gear with reltol 1e-4: at 1e-3 most whole-circuit runs stopped
+# with "timestep too small" while the comparator's hold latch flipped.
+OPTIONS = "option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 WATCHED = ["bs_l", "frame_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 

@@ -8,7 +8,15 @@ latch hands its decision to the logic. The bridges and the d_cosim logic had
 edge that caused them, and ngspice warned of an output scheduled with an
 impossible delay.
 
-The bridges and d_cosim now have 10 ps delays. The same deck then runs
+The bridges and d_cosim then had 10 ps delays, and the same deck ran
 through the decision and on.
+
+A later gain run stopped at 2.207 us, on a clock edge during the wait, with
+"time reversal in Icarus Shim VPI". Icarus can't step back. When the logic
+answers a clock edge inside an analog step that is longer than d_cosim's
+delay, d_cosim cuts the step back to just after the edge, and a step that
+ngspice then rejects at an earlier time asks Icarus to go back. The d_cosim
+delay is now 0.3 ns, about a flop's clock-to-output, which is longer than
+the analog steps around a clock edge, so the cut is rarely needed.
 
 The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.

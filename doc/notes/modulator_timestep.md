@@ -1,28 +1,37 @@
 # Modulator transient stops during comparator regeneration
 
-The whole-circuit transient stopped with "timestep too small". The first
-stops fell 9 to 12 ns after the start of a period, while the comparator latch
-regenerates: at 4.07 us with 1 ps bridge delays and at 37.0 us with 10 ps
-delays. With the kick-back capacitors on int2's outputs, the sign-off run of
-2026-12-21 stopped at 30.9 us at tt, 54.5 us at ss_cold, and at 42.0, 27.6,
-19.4 and 13.4 us in mismatch samples 1, 2, 4 and 5. ngspice names int2's
-output cascode sources, DAC2's N cell or the vref pin. The ff_hot run went
-through all 714 periods and tracked +0.5 and -0.5 FS within 0.008 FS, and
-so did mismatch sample 3. Gear or trapezoidal integration, a larger gmin and
-more iterations per time point did not move the stop. An earlier
-9 us run at tt with a preset code (15) and no calibration, made with a draft
-comparator before the bias rework, converted +0.5 FS for about 68 periods
-with a bitstream density near 3/4, which is a mean near +0.5.
+The whole-circuit transient stopped with "timestep too small". Every stop
+fell 5 to 12 ns after the strobe rose, while the comparator latch
+regenerates. Where every node was saved, the comparator's vddd hold latch
+was half-way through its flip: x_lost rising and hold_n pulled from 1.2 V
+towards 0.9 V by MH1, after a slow, nearly metastable decision. ngspice
+named int2's output cascode sources, DAC1's N cell or the vref pin, or no
+node at all. Those nodes hang on the bias lines that the comparator shares,
+so they are where a failed Newton solve shows, not its cause.
 
-The tt stop came at the same simulated time in two identical runs, and the
-sample 5 deck, run again, stopped at exactly 13.4471 us, so the stops are
-repeatable. A 1 ns delay in the comparator's bridge left that stop where it
-was, so the digital event itself is not the cause. Taking the decision to
-the bridge through 10 kOhm and 50 fF, which slows the edge that the bridge
-and the logic see to about 0.5 ns, let the same deck run through 15 us and
-calibrate to the same code. The benches now do that. It adds about 0.35 ns
-to the decision, against 3.7 ns of margin to the T/4 sampling edge at the
-comparator's slowest corner. A tt deck with the change also ran to 32 us, past its
-30.9 us stop. Whether every modulator run now completes is not shown yet.
+The stops are repeatable. The ff_hot deck of the sign-off run of
+2026-12-21 (second run) stopped at 21.1791 us twice. A replay of the core
+with the logic's outputs as sources and every node voltage of the stopped
+run as its initial condition ran through the same flip from 100 ns, 1 ns
+and 0.3 ns before it, so the stop depends on the time-step history and not
+on one bias point.
 
-The stop times and figures come from the sign-off run of 2026-12-21 and from reruns of its decks, all on the schematic netlists.
+These did not remove the stops:
+
+| Change | Result |
+|---|---|
+| 1 ns in the comparator's bridge | same stop time |
+| 10 kOhm and 50 fF between the decision and its bridge | moved the stops; 4 of 8 runs still stopped, at 20.1 to 47.3 us |
+| trtol 7 for the XSPICE devices (`set xtrtol=7`) | stops sooner, 5 of 8 runs by 26 us |
+| vntol 1e-6 and abstol 1e-12 | 3 of 5 runs stopped by 24 us |
+| 10 fF on the hold latch nodes, with trtol 7 | a run stopped at 7.4 us |
+
+Gear integration with reltol 1e-4 ran eight decks of that sign-off run
+(three corners, five mismatch samples) for 172 us of simulated time in all,
+up to 40 us each, with no stop, where reltol 1e-3 had stopped about once
+every 30 us. The benches' transients now use reltol 1e-4. It costs about
+1.4 times the run time of reltol 1e-3 (a modulator run takes about an
+hour with eight runs on the machine's eight cores).
+
+The stop times come from sign-off runs of 2026-12-21 and from reruns of
+their decks, all on the schematic netlists.
