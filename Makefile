@@ -44,8 +44,8 @@ clean:
 	rm -rf build
 
 # datasheet plots; RUN is a modulator run folder of a sign-off
-RUN ?= build/signoff/okesigma/spec/modulator/ff_hot
+RUN ?= build/signoff/okesigma/spec/modulator/tt
 plots:
 	$(PYTHON) doc/plot_spectrum.py doc/ideal_loop_spectrum.png
-	$(PYTHON) doc/plot_modulator.py $(RUN)/modulator.txt doc/modulator_ff_hot.png --vddd 1.32 \
-		--label "whole circuit on the schematic at ff_hot (3.6 V, 1.32 V, 125 C), sign-off run of 2026-12-21"
+	$(PYTHON) doc/plot_modulator.py $(RUN)/modulator.txt doc/modulator_tt.png --vddd 1.2 \
+		--label "whole circuit on the schematic at tt (3.3 V, 1.2 V, 27 C), sign-off run of 2026-12-22"

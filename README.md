@@ -30,26 +30,27 @@ benches through ngspice's d_cosim with Icarus.
 ## Results
 
 Every figure below is from the schematic (xschem leaves with junction areas
-and estimated wire loads) simulated by `signoff sim` or `signoff run` on
-this configuration on 2026-12-21, at tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V,
-1.08 V, -40 C, slow resistors and capacitors) and ff_hot (3.6 V, 1.32 V,
-125 C, fast resistors and capacitors). Mismatch rows use five fixed-seed
-samples at tt. Nothing here comes from a model or a drawn layout yet.
+and estimated wire loads), from one run of `.ci/run` on a clean clone on
+2026-12-22, whose `signoff run` ended SIGNOFF OPEN. The corners are tt
+(3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C, slow resistors and
+capacitors) and ff_hot (3.6 V, 1.32 V, 125 C, fast resistors and
+capacitors). Mismatch rows use five fixed-seed samples at tt. Nothing here
+comes from a model or a drawn layout yet.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical | track error at most 0.04 FS | no figure yet: in the sign-off run the tt transient stopped with "timestep too small" at 30.9 us (doc/notes/modulator_timestep.md) | not shown |
-| function | track error at most 0.04 FS | 0.0078 FS at ff_hot (code 30); tt stopped at 30.9 us and ss_cold at 54.5 us | not shown at tt and ss_cold |
-| cal_time | at most 160 periods | 137.95 periods at ff_hot and in mismatch sample 3, and at every corner in the gain bench | not shown at tt and ss_cold |
-| bitstream_pos, bitstream_neg | within 0.04 FS | +0.000 and -0.008 FS at ff_hot | not shown at tt and ss_cold |
-| bitstream mismatch rows | within 0.04 FS | -0.008 and -0.008 FS in sample 3 (code 18); samples 1, 2, 4 and 5 stopped between 13.4 and 42.0 us | not shown |
-| int1_gain | within 3% | +0.71% tt, +0.89% ss_cold, -0.29% ff_hot (codes 19, 11, 30) | met |
+| function_typical | track error at most 0.04 FS | 0.0078 FS at tt (code 19) | met |
+| function | track error at most 0.04 FS | 0.0078 FS at tt, ss_cold and ff_hot (codes 19, 11, 30) | met |
+| cal_time | at most 160 periods | 137.96 periods at every corner and sample | met |
+| bitstream_pos, bitstream_neg | within 0.04 FS | +0.000 and -0.008 FS at tt and ss_cold, +0.008 and +0.000 FS at ff_hot | met |
+| bitstream_pos_mismatch, bitstream_neg_mismatch | within 0.04 FS | -0.008 to +0.000 and +0.000 to +0.008 FS (codes 19, 19, 18, 19, 19) | met |
+| int1_gain | within 3% | +0.71% tt, +0.89% ss_cold, -0.29% ff_hot | met |
 | int1_gain_mismatch | within 3% | +0.10% to +1.37% | met |
 | int2_gain | within 3% | -0.81% tt, -0.41% ss_cold, -2.02% ff_hot | met |
 | int2_gain_mismatch | within 3% | -1.37% to -0.08% | met |
 | int1_gain_stretch, int2_gain_stretch | within 1.5% | int2 at ff_hot is -2.02% | stretch, missed |
 | noise (.noise estimate) | at most 60 uVrms | 66.3 tt, 61.2 ss_cold, 75.5 ff_hot | open |
-| power | at most 2.4 mW | 1.67 mW at tt (1.53 vdda, 0.07 vddd cells, 0.06 logic estimate from OpenSTA) | met |
+| power | at most 2.4 mW | 1.69 mW at tt (1.55 vdda, 0.08 vddd cells, 0.06 logic estimate from OpenSTA) | met |
 | ref_stability | at least 60 deg | 60.3 deg worst (ss_cold), up to 63.6 | met |
 | startup | at most 10 us | 2.89 us worst (ff_hot, 1 us ramp) | met |
 | startup_mismatch | at most 10 us | 2.63 us worst | met |
@@ -60,26 +61,14 @@ samples at tt. Nothing here comes from a model or a drawn layout yet.
 | sndr, thd, model_agreement | | the model is not written yet | open |
 | logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
 
-After the sign-off run the comparator decision was taken to the logic through
-10 kOhm and 50 fF in the benches (doc/notes/modulator_timestep.md). The
-sample 5 deck that had stopped at 13.4 us then ran through 15 us and
-calibrated to the same code (19), and a tt deck with it ran to 32 us, past
-the 30.9 us stop, calibrated to code 19 in 137.95 periods and gave a
-bitstream mean of exactly +0.5 over the first 224 periods of the +0.5 FS
-window. No whole 714-period modulator run has been made since that change,
-so the modulator rows are not shown here.
-
-The gain figures at the corners are those of the CI run. The mismatch gain
-figures come from the gain bench's AC deck with its DC servos, run on that
-CI run's calibration codes, because the servos were added after it started
-(doc/notes/gain_bench_servo.md). Calibration also runs in Icarus against a
-behavioural plant in `tb/tb_calibration.sv`, and the ideal loop in Python
-gives 84.2 dB SNDR at -6 dBFS (doc/ideal_loop_spectrum.png, made by
-`doc/plot_spectrum.py`). doc/modulator_ff_hot.png, made by
-`doc/plot_modulator.py` from the ff_hot modulator run, shows calibration
-ending at 137.95 periods and the bitstream mean settling on +0.5 and then
--0.5 FS. The open rows and their reasons are listed in
-`signoff/pending`.
+The bitstream mean is taken over 256 periods, so it moves in steps of
+0.0078 FS. doc/modulator_tt.png, made by `doc/plot_modulator.py` (`make
+plots`) from the tt modulator run, shows calibration ending at 137.96
+periods and the 32-period bitstream mean settling on +0.5 and then -0.5 FS.
+Calibration also runs in Icarus against a behavioural plant in
+`tb/tb_calibration.sv`, and the ideal loop in Python gives 84.2 dB SNDR at
+-6 dBFS (doc/ideal_loop_spectrum.png, made by `doc/plot_spectrum.py`). The
+open rows and their reasons are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -100,19 +89,20 @@ Build everything, run the tests, then the sign-off (this is what CI runs):
 
 ## Bench run times
 
-Times of one run on one thread, from the sign-off runs above with eight or
-more runs sharing the 8 cores.
+Times of one run on one thread, from the run above, with eight runs sharing
+the 8 cores.
 
 | Bench | Runs in a sign-off | Time of one run |
 |---|---|---|
-| modulator (calibration, then 288 periods at +0.5 and -0.5 FS) | 8 | about 45 to 90 min (the tt run stopped after 43 min) |
-| gain (calibration, then .ac) | 8 | 12 to 16 min |
-| power (calibration, then 64 periods) | 1 | about 15 min |
+| modulator (calibration, then 288 periods at +0.5 and -0.5 FS) | 8 | 64 to 67 min |
+| gain (calibration, then .ac) | 8 | about 14 min |
+| power (calibration, then 64 periods) | 1 | about 20 min |
 | noise, ref_loop, startup, skew, comparator | 3 to 16 | under 1 min |
 
-A whole `make check` therefore takes about an hour on 8 cores, above the
-30-minute aim, because each modulator run carries about 420 PSP devices
-through 714 periods.
+The whole of `.ci/run` took 90 minutes, three times the 30-minute aim. Each
+modulator run carries about 440 PSP devices through 714 periods, and the
+whole-circuit transients run at reltol 1e-4, because at 1e-3 most of them
+stopped with "timestep too small" (doc/notes/modulator_timestep.md).
 
 ## Files
 

@@ -9,8 +9,8 @@ named int2's output cascode sources, DAC1's N cell or the vref pin, or no
 node at all. Those nodes hang on the bias lines that the comparator shares,
 so they are where a failed Newton solve shows, not its cause.
 
-The stops are repeatable. The ff_hot deck of the sign-off run of
-2026-12-21 (second run) stopped at 21.1791 us twice. A replay of the core
+The stops are repeatable. The ff_hot deck of the last sign-off run of
+2026-12-21 stopped at 21.1791 us twice. A replay of the core
 with the logic's outputs as sources and every node voltage of the stopped
 run as its initial condition ran through the same flip from 100 ns, 1 ns
 and 0.3 ns before it, so the stop depends on the time-step history and not
@@ -30,8 +30,10 @@ Gear integration with reltol 1e-4 ran eight decks of that sign-off run
 (three corners, five mismatch samples) for 172 us of simulated time in all,
 up to 40 us each, with no stop, where reltol 1e-3 had stopped about once
 every 30 us. The benches' transients now use reltol 1e-4. It costs about
-1.4 times the run time of reltol 1e-3 (a modulator run takes about an
-hour with eight runs on the machine's eight cores).
+1.4 times the run time of reltol 1e-3. In the `.ci/run` of 2026-12-22 all
+eight modulator runs, eight gain runs and the power run went through, each
+modulator run in 64 to 67 minutes with eight runs on the machine's eight
+cores.
 
 The stop times come from sign-off runs of 2026-12-21 and from reruns of
 their decks, all on the schematic netlists.
