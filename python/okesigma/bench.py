@@ -89,8 +89,9 @@ rcal cal_s cal_en_a 100
 
 .model to_digital adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10e-12 fall_delay=10e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1e-15 t_rise=50p t_fall=50p)
-* The decision reaches the logic through 10 kOhm and 50 fF, which gives the
-* bridge a 0.5 ns edge instead of the bare inverter's; it is far inside T/4.
+* The decision reaches the logic through 10 kOhm and 50 fF, a 0.5 ns edge far
+* inside T/4. It was put in against the "timestep too small" stops, which it
+* only moved; it stays because the sign-off run that shows every row has it.
 rcmp cmp_l cmp_f 10k
 ccmp cmp_f 0 50f
 abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_f rst_n_a clk_a]
@@ -253,6 +254,8 @@ def parked_gates(code, half=True):
 
 # Gear with reltol 1e-4: at 1e-3 most whole-circuit runs stopped
 # with "timestep too small" while the comparator's hold latch flipped.
+# This line overrides the reltol 1e-3 of [spice] options, which the block
+# decks keep.
 OPTIONS = "option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 WATCHED = ["bs_l", "frame_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 

@@ -65,9 +65,10 @@ The bitstream mean is taken over 256 periods, so it moves in steps of
 0.0078 FS. doc/modulator_tt.png, made by `doc/plot_modulator.py` (`make
 plots`) from the tt modulator run, shows calibration ending at 137.96
 periods and the 32-period bitstream mean settling on +0.5 and then -0.5 FS.
-Calibration also runs in Icarus against a behavioural plant in
-`tb/tb_calibration.sv`, and the ideal loop in Python gives 84.2 dB SNDR at
--6 dBFS (doc/ideal_loop_spectrum.png, made by `doc/plot_spectrum.py`). The
+Apart from the table, calibration also runs in Icarus against a behavioural
+plant in `tb/tb_calibration.sv`, and the ideal loop in Python, an equation
+model and not the real-number model of the specification, gives 84.2 dB
+SNDR at -6 dBFS (doc/ideal_loop_spectrum.png, made by `doc/plot_spectrum.py`). The
 open rows and their reasons are listed in `signoff/pending`.
 
 ## Set-up

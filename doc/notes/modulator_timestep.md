@@ -21,16 +21,18 @@ These did not remove the stops:
 | Change | Result |
 |---|---|
 | 1 ns in the comparator's bridge | same stop time |
-| 10 kOhm and 50 fF between the decision and its bridge | moved the stops; 4 of 8 runs still stopped, at 20.1 to 47.3 us |
-| trtol 7 for the XSPICE devices (`set xtrtol=7`) | stops sooner, 5 of 8 runs by 26 us |
-| vntol 1e-6 and abstol 1e-12 | 3 of 5 runs stopped by 24 us |
-| 10 fF on the hold latch nodes, with trtol 7 | a run stopped at 7.4 us |
+| 10 kOhm and 50 fF between the decision and its bridge | moved the stops; in the last sign-off run of 2026-12-21, ended after 25 minutes, 4 of 8 runs had stopped, at 20.1 to 47.3 us |
+| trtol 7 for the XSPICE devices (`set xtrtol=7`), reruns of those decks | stops sooner, 5 of 8 runs by 26 us |
+| vntol 1e-6 and abstol 1e-12, reruns | 3 of 5 runs stopped by 24 us, the other two ended at 19 and 32 us |
+| 10 fF on the hold latch nodes, with trtol 7, reruns | 1 of 5 runs stopped, at 7.4 us, the others ended near 9 us |
 
 Gear integration with reltol 1e-4 ran eight decks of that sign-off run
 (three corners, five mismatch samples) for 172 us of simulated time in all,
-up to 40 us each, with no stop, where reltol 1e-3 had stopped about once
-every 30 us. The benches' transients now use reltol 1e-4. It costs about
-1.4 times the run time of reltol 1e-3. In the `.ci/run` of 2026-12-22 all
+up to 40 us each before they were ended, with no stop, where reltol 1e-3
+had stopped about once every 30 us. The benches' transients now use reltol
+1e-4. The first 3 us of the tt deck took twice as long as at 1e-3 on the
+same loaded machine, and a whole modulator run about 1.4 times the 45
+minutes that the tt run at 1e-3 was heading for before it was ended. In the `.ci/run` of 2026-12-22 all
 eight modulator runs, eight gain runs and the power run went through, each
 modulator run in 64 to 67 minutes with eight runs on the machine's eight
 cores.
