@@ -6,61 +6,87 @@ Vddd vddd 0 {vddd}
 Vcmp_a vdda vdda_cmp 0
 Vcmp_d vddd vddd_cmp 0
 
-* strobe from a logic buffer through a level shifter
+* strobe and equalise from logic-level sources, each through 100 Ohm into a
+* kit buffer and a level shifter, as each logic output reaches the core.
+* The strobe is high from 0 to T/2; eq rises at T/4, after the logic has
+* captured the decision, and falls at 3T/4.
 Vstrobe strobe_source 0 PWL(0 0 0.2n {vddd} 39.0625n {vddd} 39.2625n 0 78.125n 0) r=0
 Rstrobe strobe_source strobe_logic_in 100
 Xbuf_strobe strobe_logic strobe_logic_in vddd 0 sg13g2_buf_2
-Xls_strobe vdda vddd 0 strobe_logic strobe strobe_n level_shifter
+Xls_strobe vdda vddd 0 strobe_logic strobe strobe_b level_shifter
+Veq eq_source 0 PWL(0 0 19.53125n 0 19.73125n {vddd} 58.59375n {vddd} 58.79375n 0 78.125n 0) r=0
+Req eq_source eq_logic_in 100
+Xbuf_eq eq_logic eq_logic_in vddd 0 sg13g2_buf_2
+Xls_eq vdda vddd 0 eq_logic eq eq_n level_shifter
 
-* bias current
-Ibn vdda ibn 5u
+* the comparator's load is int2 itself: its devices, its bank at code 16 and
+* a real bias cell, whose icmp feeds the comparator's ibn
+xbias vdda 0 vbp vbpc vbn vbnc icmp bias
+xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc int2_rst int2
+xbank2 x2p x2n code_lo code_lo code_lo code_lo code_hi code_lo 0 capbank2
+Vrst2 int2_rst 0 0
+Vcode_lo code_lo 0 0
+Vcode_hi code_hi 0 {vdd}
 
-* integrator outputs as Norton sources, ramped while the DAC pulse is on
-* Differential input per period, common part in parentheses: +1u, -1u, +50n (+1u), -50n (+1u), +20u,
-* +1u, -1u (-1u), -20u, -1u, +50n (-1u), -50n, +20u (+1u), -20u, -1u, +50n, then -150n to +150n in 20n steps.
-Iinp 0 inp PWL( 0 0 19.5312n -500n 58.5938n 500n 97.6562n 500n 136.719n -500n 175.781n -500n
-+ 214.844n 1025n 253.906n 1025n 292.969n 975n 332.031n 975n 371.094n 10000n 410.156n 10000n
-+ 449.219n 500n 488.281n 500n 527.344n -1500n 566.406n -1500n 605.469n -10000n 644.531n -10000n
-+ 683.594n -500n 722.656n -500n 761.719n -975n 800.781n -975n 839.844n -25n 878.906n -25n
-+ 917.969n 11000n 957.031n 11000n 996.094n -10000n 1035.16n -10000n 1074.22n -500n 1113.28n -500n
-+ 1152.34n 25n 1191.41n 25n 1230.47n -75n 1269.53n -75n 1308.59n -65n 1347.66n -65n 1386.72n -55n
-+ 1425.78n -55n 1464.84n -45n 1503.91n -45n 1542.97n -35n 1582.03n -35n 1621.09n -25n 1660.16n -25n
-+ 1699.22n -15n 1738.28n -15n 1777.34n -5n 1816.41n -5n 1855.47n 5n 1894.53n 5n 1933.59n 15n
-+ 1972.66n 15n 2011.72n 25n 2050.78n 25n 2089.84n 35n 2128.91n 35n 2167.97n 45n 2207.03n 45n
-+ 2246.09n 55n 2285.16n 55n 2324.22n 65n 2363.28n 65n 2402.34n 75n)
-Iinn 0 inn PWL( 0 0 19.5312n 500n 58.5938n -500n 97.6562n -500n 136.719n 500n 175.781n 500n
-+ 214.844n 975n 253.906n 975n 292.969n 1025n 332.031n 1025n 371.094n -10000n 410.156n -10000n
-+ 449.219n -500n 488.281n -500n 527.344n -500n 566.406n -500n 605.469n 10000n 644.531n 10000n
-+ 683.594n 500n 722.656n 500n 761.719n -1025n 800.781n -1025n 839.844n 25n 878.906n 25n
-+ 917.969n -9000n 957.031n -9000n 996.094n 10000n 1035.16n 10000n 1074.22n 500n 1113.28n 500n
-+ 1152.34n -25n 1191.41n -25n 1230.47n 75n 1269.53n 75n 1308.59n 65n 1347.66n 65n 1386.72n 55n
-+ 1425.78n 55n 1464.84n 45n 1503.91n 45n 1542.97n 35n 1582.03n 35n 1621.09n 25n 1660.16n 25n
-+ 1699.22n 15n 1738.28n 15n 1777.34n 5n 1816.41n 5n 1855.47n -5n 1894.53n -5n 1933.59n -15n
-+ 1972.66n -15n 2011.72n -25n 2050.78n -25n 2089.84n -35n 2128.91n -35n 2167.97n -45n 2207.03n -45n
-+ 2246.09n -55n 2285.16n -55n 2324.22n -65n 2363.28n -65n 2402.34n -75n)
-Rsource_p inp 0 5Meg
-Csource_p inp 0 50f
-Rsource_n inn 0 5Meg
-Csource_n inn 0 50f
+* int2's output swing as Norton sources on its outputs, ramped while the DAC pulse is on
+* (T/4 to 3T/4 of the period before each decision)
+* Differential input per period, common part in parentheses:
+*  1 +1u, -1u, +50n (+1u), -50n (+1u), +20u, +1u, -1u (-1u), -20u,
+*  9 -1u, +50n (-1u), -50n, +20u (+1u), -20u, -1u, +50n,
+* 16 +20u (+1u), -1u, +50n, -20u (-1u), +1u, -50n, +20u, -50n, -20u, +50n,
+* 26 then -150n to +150n in 20n steps.
+* Decision 17 is a -1u period straight after +20u, 18 is +50n after -1u,
+* and 23 and 25 give the memory left by a 20u period of either sign.
+Iinp 0 inp PWL(0 0 19.5312n 0n 58.5938n 500n 97.6562n 500n 136.7188n -500n 175.7812n -500n
++ 214.8438n 1025n 253.9062n 1025n 292.9688n 975n 332.0312n 975n 371.0938n 10000n 410.1562n 10000n
++ 449.2188n 500n 488.2812n 500n 527.3438n -1500n 566.4062n -1500n 605.4688n -10000n 644.5312n -10000n
++ 683.5938n -500n 722.6562n -500n 761.7188n -975n 800.7812n -975n 839.8438n -25n 878.9062n -25n
++ 917.9688n 11000n 957.0312n 11000n 996.0938n -10000n 1035.1562n -10000n 1074.2188n -500n 1113.2812n -500n
++ 1152.3438n 25n 1191.4062n 25n 1230.4688n 11000n 1269.5312n 11000n 1308.5938n -500n 1347.6562n -500n
++ 1386.7188n 25n 1425.7812n 25n 1464.8438n -11000n 1503.9062n -11000n 1542.9688n 500n 1582.0312n 500n
++ 1621.0938n -25n 1660.1562n -25n 1699.2188n 10000n 1738.2812n 10000n 1777.3438n -25n 1816.4062n -25n
++ 1855.4688n -10000n 1894.5312n -10000n 1933.5938n 25n 1972.6562n 25n 2011.7188n -75n 2050.7812n -75n
++ 2089.8438n -65n 2128.9062n -65n 2167.9688n -55n 2207.0312n -55n 2246.0938n -45n 2285.1562n -45n
++ 2324.2188n -35n 2363.2812n -35n 2402.3438n -25n 2441.4062n -25n 2480.4688n -15n 2519.5312n -15n
++ 2558.5938n -5n 2597.6562n -5n 2636.7188n 5n 2675.7812n 5n 2714.8438n 15n 2753.9062n 15n
++ 2792.9688n 25n 2832.0312n 25n 2871.0938n 35n 2910.1562n 35n 2949.2188n 45n 2988.2812n 45n
++ 3027.3438n 55n 3066.4062n 55n 3105.4688n 65n 3144.5312n 65n 3183.5938n 75n)
+Iinn 0 inn PWL(0 0 19.5312n 0n 58.5938n -500n 97.6562n -500n 136.7188n 500n 175.7812n 500n
++ 214.8438n 975n 253.9062n 975n 292.9688n 1025n 332.0312n 1025n 371.0938n -10000n 410.1562n -10000n
++ 449.2188n -500n 488.2812n -500n 527.3438n -500n 566.4062n -500n 605.4688n 10000n 644.5312n 10000n
++ 683.5938n 500n 722.6562n 500n 761.7188n -1025n 800.7812n -1025n 839.8438n 25n 878.9062n 25n
++ 917.9688n -9000n 957.0312n -9000n 996.0938n 10000n 1035.1562n 10000n 1074.2188n 500n 1113.2812n 500n
++ 1152.3438n -25n 1191.4062n -25n 1230.4688n -9000n 1269.5312n -9000n 1308.5938n 500n 1347.6562n 500n
++ 1386.7188n -25n 1425.7812n -25n 1464.8438n 9000n 1503.9062n 9000n 1542.9688n -500n 1582.0312n -500n
++ 1621.0938n 25n 1660.1562n 25n 1699.2188n -10000n 1738.2812n -10000n 1777.3438n 25n 1816.4062n 25n
++ 1855.4688n 10000n 1894.5312n 10000n 1933.5938n -25n 1972.6562n -25n 2011.7188n 75n 2050.7812n 75n
++ 2089.8438n 65n 2128.9062n 65n 2167.9688n 55n 2207.0312n 55n 2246.0938n 45n 2285.1562n 45n
++ 2324.2188n 35n 2363.2812n 35n 2402.3438n 25n 2441.4062n 25n 2480.4688n 15n 2519.5312n 15n
++ 2558.5938n 5n 2597.6562n 5n 2636.7188n -5n 2675.7812n -5n 2714.8438n -15n 2753.9062n -15n
++ 2792.9688n -25n 2832.0312n -25n 2871.0938n -35n 2910.1562n -35n 2949.2188n -45n 2988.2812n -45n
++ 3027.3438n -55n 3066.4062n -55n 3105.4688n -65n 3144.5312n -65n 3183.5938n -75n)
 
 * comparator loaded by a logic input
-Xcmp vdda_cmp vddd_cmp 0 inp inn ibn strobe out comparator
+Xcmp vdda_cmp vddd_cmp 0 inp inn icmp strobe eq eq_n out comparator
 Xload out_buffered out vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(vdda) v(vddd) v(strobe) v(out) v(inp) v(inn) i(Vcmp_a) i(Vcmp_d)
-echo "comparator: transient over 32 periods"
-tran 10p 2500n 0 100p
+save v(vdda) v(vddd) v(strobe) v(eq) v(out) v(inp) v(inn) i(Vcmp_a) i(Vcmp_d)
+echo "comparator: transient over 42 periods"
+* the whole circuit's step limits, at the block options of the configuration
+tran 0.1n 3281.25n 0 2n
+rusage all
 
 * expected decisions, then the staircase
 let period = 78.125e-9
 let half_a = v(vdda)[0]/2
 let half_d = v(vddd)[0]/2
-compose expect values 1 0 1 0 1 1 0 0 0 1 0 1 0 0 1
-let decisions = 15
+compose expect values 1 0 1 0 1 1 0 0 0 1 0 1 0 0 1 1 0 1 0 1 0 1 0 0 1
+let decisions = 25
 let steps = 16
+let input_diff = v(inp) - v(inn)
+let diff_at = vector(decisions + steps)
 
 * check each decision a quarter period after the strobe and again just before it falls
 let errors = 0
@@ -80,12 +106,15 @@ while k le decisions + steps
   let late = fall_time - 0.2e-9
   let out_early = -1
   let out_late = -1
+  let diff_now = -1
   meas tran out_early find v(out) at=$&early
   meas tran out_late find v(out) at=$&late
-  if (out_early lt -0.5) or (out_late lt -0.5)
+  meas tran diff_now find input_diff at=$&rise_time
+  if (out_early lt -0.5) or (out_late lt -0.5) or (diff_now lt -0.9)
     echo "comparator: output sample $&k failed"
     quit 1
   end
+  let diff_at[k-1] = diff_now
   let bit = out_early gt half_d
   let held = out_late gt half_d
   if k le decisions
@@ -128,16 +157,34 @@ end
 * threshold from the staircase, valid only for one clean switch
 let threshold_na = -150 + 20*zeros - 10
 
+* memory of a 20 uA period: the input difference at the strobe after +20u
+* (decision 23, -50n) and after -20u (decision 25, +50n), against the same
+* inputs in the staircase (decisions 31 and 36), referred to the input by the
+* staircase's slope between them
+let slope = (diff_at[35] - diff_at[30])/100e-9
+if slope le 0
+  echo "comparator: staircase slope not positive"
+  quit 1
+end
+let memory_a = abs(diff_at[22] - diff_at[30])/slope
+let memory_b = abs(diff_at[24] - diff_at[35])/slope
+let memory_na = 1e9*memory_a
+if memory_b gt memory_a
+  let memory_na = 1e9*memory_b
+end
+
 * supply and input level over the staircase
+let stair_start = (decisions + 1)*period
+let stair_stop = (decisions + steps + 1)*period
 let supply = -1
 let supply_d = -1
-meas tran supply avg i(Vcmp_a) from=1250n to=2500n
-meas tran supply_d avg i(Vcmp_d) from=1250n to=2500n
+meas tran supply avg i(Vcmp_a) from=$&stair_start to=$&stair_stop
+meas tran supply_d avg i(Vcmp_d) from=$&stair_start to=$&stair_stop
+let level_time = (decisions + 9)*period
 let input_level = -1
-meas tran input_level find v(inp) at=1795n
+meas tran input_level find v(inp) at=$&level_time
 
 * kick-back while a 50 nA input is held
-let input_diff = v(inp) - v(inn)
 let kick = 0
 let j = 3
 while j le 4
@@ -175,6 +222,7 @@ let supply_d_ua = supply_d*1e6
 let kick_mv = kick*1e3
 echo "cmp_errors = $&errors"
 echo "cmp_delay_ns = $&delay_ns"
+echo "cmp_memory_na = $&memory_na"
 echo "cmp_supply_ua = $&supply_ua"
 echo "cmp_supply_vddd_ua = $&supply_d_ua"
 echo "cmp_input_v = $&input_level"

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # Modulator bench on transistors
 
+import os
 import pathlib
+import re
+import subprocess
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
@@ -14,6 +15,8 @@ SETTLE = 32
 WINDOW = 256
 LEVEL = 0.5
 FULL_SCALE = 1.0
+DESIGN_GAIN = 1 / 8
+LIBERTY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def deck(settings):
@@ -24,7 +27,39 @@ def deck(settings):
     steps = [(start_pos, LEVEL * FULL_SCALE), (start_neg, -LEVEL * FULL_SCALE)]
     text = bench.transient_deck(settings, "okesigma modulator: calibration, then +0.5 and -0.5 FS",
                                 steps, stop, "modulator.txt")
-    return text, start_pos, start_neg
+    return text, start_pos, start_neg, stop
+
+
+def logic_power(folder):
+    # synthesize the logic and ask OpenSTA for its power at half activity
+    liberty = os.path.expandvars(LIBERTY)
+    netlist = folder / "logic_synth.v"
+    yosys = (f"read_slang {bench.ROOT / 'rtl' / 'okesigma_logic.sv'}; "
+             f"synth -top okesigma_logic; dfflibmap -liberty {liberty}; "
+             f"abc -liberty {liberty}; opt_clean; write_verilog -noattr {netlist}")
+    environment = dict(os.environ, TMPDIR="/tmp")
+    print("modulator: synthesizing the logic", flush=True)
+    result = subprocess.run(["yosys", "-q", "-p", yosys], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not netlist.exists():
+        raise bench.BenchError("yosys failed: " + result.stderr[-400:])
+    script = folder / "logic_power.tcl"
+    script.write_text(f"""read_liberty {liberty}
+read_verilog {netlist}
+link_design okesigma_logic
+create_clock -name clk -period {bench.PERIOD * 1e9 / 2:.4f} [get_ports clk]
+set_power_activity -input -activity 0.5
+report_power
+exit
+""")
+    print("modulator: running OpenSTA", flush=True)
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not match:
+        raise bench.BenchError("OpenSTA gave no total power, see logic_power.log")
+    return float(match.group(4))
 
 
 def main():
@@ -32,8 +67,14 @@ def main():
     vddd = float(settings["SIGNOFF_VDDD"])
     vdd = float(settings["SIGNOFF_VDD"])
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
-    text, start_pos, start_neg = deck(settings)
-    bench.run(text, folder, "modulator")
+
+    # calibrate, then convert +0.5 and -0.5 FS
+    text, start_pos, start_neg, stop = deck(settings)
+    log = bench.run(text, folder, "modulator")
+    cost = bench.transient_cost(log)
+    periods = stop / bench.PERIOD
+    print(f"modulator: {cost['points']} time points, {cost['iterations']} iterations "
+          f"over {periods:.1f} periods", flush=True)
 
     # calibration time and code
     table = bench.read_table(folder / "modulator.txt", bench.WATCHED + ["idda", "iddd"])
@@ -49,13 +90,31 @@ def main():
 
     # supply currents over conversion
     conversion = table["time"] >= start_pos
-    idda = np.mean(table["idda"][conversion])
-    iddd = np.mean(table["iddd"][conversion])
+    idda = bench.time_average(table["time"][conversion], table["idda"][conversion])
+    iddd = bench.time_average(table["time"][conversion], table["iddd"][conversion])
+    logic = logic_power(folder)
+    analog_mw = idda * vdd * 1e3
+    cells_mw = iddd * vddd * 1e3
+    print(f"modulator: vdda {idda * 1e6:.1f} uA, vddd cells {iddd * 1e6:.1f} uA, "
+          f"logic estimate {logic * 1e3:.4f} mW", flush=True)
+
+    # small-signal gain at the found code, half-LSB element on
+    gain_log = bench.run(bench.gain_deck(settings, code), folder, "gain_ac")
+    gain1 = bench.printed_value(gain_log, "a1")
+    gain2 = bench.printed_value(gain_log, "a2")
+    print(f"modulator: A1 = {gain1:.5f}, A2 = {gain2:.5f} at code {code}", flush=True)
 
     bench.report({"cal_periods": cal_periods, "code": code,
                   "error_pos_fs": errors["pos"], "error_neg_fs": errors["neg"],
                   "track_error_fs": bench.track_error(errors["pos"], errors["neg"]),
-                  "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": idda * vdd * 1e3})
+                  "int1_gain": gain1, "int2_gain": gain2,
+                  "int1_error_pct": (gain1 / DESIGN_GAIN - 1) * 100,
+                  "int2_error_pct": (gain2 / DESIGN_GAIN - 1) * 100,
+                  "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": analog_mw,
+                  "cells_mw": cells_mw, "logic_estimate_mw": logic * 1e3,
+                  "total_mw": analog_mw + cells_mw + logic * 1e3,
+                  "points_per_period": cost["points"] / periods,
+                  "iterations_per_period": cost["iterations"] / periods})
 
 
 if __name__ == "__main__":

@@ -19,6 +19,10 @@ vg_straight g_straight 0 {vdd}
 vg_swap g_swap 0 0
 vg_dumpc g_dumpc 0 0
 vg_strobe g_strobe 0 0
+vg_eq g_eq 0 0
+vg_eq_n g_eq_n 0 {vdd}
+vg_pre g_pre 0 0
+vg_pre_n g_pre_n 0 {vdd}
 vg_code0 g_code0 0 {vdd}
 vg_code1 g_code1 0 {vdd}
 vg_code2 g_code2 0 {vdd}
@@ -46,18 +50,29 @@ vg_ncd g_nc_dn 0 0
 
 * blocks
 xbias vdda 0 vbp vbpc vbn vbnc icmp bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr ref
-xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
+xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr g_pre g_pre_n ref
+xdac vdda 0 vbn gp gpc p1c n1c p2 n2 pc nc dac_array
 xin inp inn x1p x1n g_in_en 0 input
 xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc g_int1_rst vcm vdump int1
 xbank1 x1p x1n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank1
 xsteer o1n o1p x2p x2n vdump g_straight g_swap g_dumpc 0 int1_steer
 xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc g_int2_rst int2
 xbank2 x2p x2n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank2
-xcmp vdda vddd 0 o2n o2p icmp g_strobe cmp comparator
+xcmp vdda vddd 0 o2n o2p icmp g_strobe g_eq g_eq_n cmp comparator
 xsw1 vdda 0 p1 n1 x1p x1n vdump g_p1_up g_p1_dn g_p1_dump g_n1_up g_n1_dn g_n1_dump dac_switch
 xsw2 vdda 0 p2 n2 x2p x2n vdump g_p2_up g_p2_dn g_p2_dump g_n2_up g_n2_dn g_n2_dump dac_switch
 xswc vdda 0 pc nc x2p x2n vdump g_pc_up g_pc_dn g_pc_dump g_nc_up g_nc_dn g_nc_dump dac_switch
+
+* DAC1 cell currents, out of the P cell and into the N cell
+vcell_p p1c p1 0
+vcell_n n1 n1c 0
+* Half their sum and half their difference, as noiseless probes. Noise of gp
+* moves both cells alike, so it is in the sum only, while each cell's own
+* devices weigh the same in both.
+hsum_p cell_sum sum_mid vcell_p 0.5
+hsum_n sum_mid 0 vcell_n 0.5
+hdiff_p cell_diff diff_mid vcell_p 0.5
+hdiff_n diff_mid 0 vcell_n -0.5
 
 .control
 set num_threads=1
@@ -66,43 +81,42 @@ option rshunt=1e12
 op
 let node = v(x1p)
 let node_n = v(x1n)
+let cell = (i(vcell_p) + i(vcell_n))/2
+let cell_ua = cell*1e6
 echo "int1_node_v = $&node"
 echo "int1_node_n_v = $&node_n"
+echo "dac1_cell_ua = $&cell_ua"
 
-* converting front end, input-referred
-* Integrate the input-referred spectrum here, because inoise_total of the
-* noise2 plot did not match the integral of inoise_spectrum for this circuit.
-noise v(x1p, x1n) vin dec 40 1 50k
+* The decade grid starts 0.24% below 1 Hz so that it ends exactly on 50 kHz.
+* ngspice integrates between points as a power law, exact for 1/f and white.
+
+* converting front end, input-referred, with each device's total
+noise v(x1p, x1n) vin dec 20 0.99763 50k 1
 setplot noise1
-let density = noise1.inoise_spectrum
-let power = density^2
-let area = integ(power)
-let last = length(noise1.frequency) - 1
-let front = sqrt(area[last] + power[last]*(50k - noise1.frequency[last]))
+let top = noise1.frequency[length(noise1.frequency) - 1]
+echo "front_top_hz = $&top"
+setplot noise2
+let front = inoise_total
 let front_uv = front*1e6
-let white_nv = density[last]*1e9
-let flicker_uv = density[0]*1e6
-echo "white_nv_rthz = $&white_nv"
-echo "density_1hz_uv_rthz = $&flicker_uv"
 echo "front_uvrms = $&front_uv"
+print all
 
-* reference loop, referred to vref and scaled by FS/vref
-alter vin ac = 0
-alter vref_src ac = 1
-noise v(vr) vref_src dec 40 1 50k
-setplot noise3
-let rpower = noise3.inoise_spectrum^2
-let rarea = integ(rpower)
-let rlast = length(noise3.frequency) - 1
-let ref = sqrt(rarea[rlast] + rpower[rlast]*(50k - noise3.frequency[rlast]))*1.0/1.2
-let ref_uv = ref*1e6
+* reference term from the DAC1 cells' own currents, less their own devices,
+* as a fraction of the cell current times FS (1.0 V)
+noise v(cell_sum) vref_src dec 20 0.99763 50k 1
+setplot noise4
+let common = onoise_total
+print all
+noise v(cell_diff) vref_src dec 20 0.99763 50k 1
+setplot noise6
+let own = onoise_total
+let ref_power = noise4.common^2 - own^2
+let ref_uv = sqrt(ref_power)/op1.cell*1.0*1e6
+let own_uv = own/op1.cell*1.0*1e6
+echo "cell_own_uvrms = $&own_uv"
 echo "ref_uvrms = $&ref_uv"
 
-let total_uv = sqrt(noise1.front_uv^2 + ref_uv^2)
+let total_uv = sqrt(noise2.front_uv^2 + ref_uv^2)
 echo "vin_uvrms = $&total_uv"
-
-* device shares of the first run, in V^2 at the output
-setplot noise2
-print all
 .endc
 .end

@@ -2,13 +2,20 @@
 
 * supplies and reference
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vref_src vref_pad 0 1.2
 rref_src vref_pad vref 1k
 cpin_vref vref 0 1p
 
+* precharge control low, through a kit buffer and the level shifter
+vpre pre_source 0 0
+rpre pre_source pre_logic_in 100
+xbuf_pre pre_logic pre_logic_in vddd 0 sg13g2_buf_2
+xls_pre vdda vddd 0 pre_logic pre pre_n level_shifter
+
 * blocks
 xbias vdda 0 vbp vbpc vbn vbnc icmp bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr fb ref
+xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr fb pre pre_n ref
 xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
 * loads standing for the integrator nodes and the comparator bias
@@ -20,34 +27,25 @@ vpc pc 0 0.78
 vnc nc 0 0.78
 xload icmp icmp 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
 
-* loop break at the OTA sense input
+* probe between the driving side vr and the load side fb
 vinj fb vr dc 0 ac 1
+iinj 0 vr dc 0 ac 0
 
 .control
 set num_threads=1
 op
 let vr_dc = v(vr)
+let gp_dc = v(gp)
+let unit_ua = i(vp1)/32*1e6
 echo "ref_vr_v = $&vr_dc"
+echo "ref_gp_v = $&gp_dc"
+echo "unit_ua = $&unit_ua"
+* inject a voltage, then a current
 ac dec 40 10 1g
-let loop = -v(vr)/v(fb)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac dc_gain_db find loop_db at=10
-meas ac unity_hz when loop_db=0 cross=1
-meas ac phase_at_unity find loop_ph when loop_db=0 cross=1
-if dc_gain_db > 20
-  let pm = 180 + phase_at_unity
-  echo "dc_gain_db = $&dc_gain_db"
-  let unity_mhz = unity_hz/1e6
-  echo "unity_mhz = $&unity_mhz"
-  print pm
-  let pmv = pm
-  while pmv > 360
-    let pmv = pmv - 360
-  end
-  echo "phase_margin_deg = $&pmv"
-else
-  echo "loop gain too low to measure"
-end
+wrdata loop_v.txt v(vr) v(fb) i(vinj)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 1g
+wrdata loop_i.txt v(vr) v(fb) i(vinj)
 .endc
 .end

@@ -33,7 +33,7 @@ def main():
     figures = spectrum.measure_bitstream(bits)
     print(f"plot: SNDR {figures.sndr_db:.1f} dB, THD {figures.thd_db:.1f} dBc", flush=True)
 
-    # draw the Hann-windowed spectrum in dBFS
+    # draw the windowed spectrum in dBFS
     power = spectrum.power_spectrum(2.0 * bits - 1.0)
     frequency = np.arange(len(power)) * 12.8e6 / POINTS
     level = 10 * np.log10(power / power.max() + 1e-30) + LEVEL_DB

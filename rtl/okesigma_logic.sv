@@ -26,7 +26,9 @@ module okesigma_logic (
     output logic       half,
     output logic       bs,
     output logic       frame,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cmp_eq,
+    output logic       ref_pre
 );
 
     // Comparator level at the decide step that keeps the bit under test.
@@ -210,8 +212,14 @@ module okesigma_logic (
             int1_rst <= 1'b1;
             int2_rst <= 1'b1;
             in_en <= 1'b0;
+            cmp_eq <= 1'b1;
+            ref_pre <= 1'b1;
         end else if (strobe) begin
             // Decision and pulse at T/4
+            // The comparator's inputs are equalised only after its decision
+            // is captured, so they settle for T/4 before the next strobe.
+            ref_pre <= 1'b0;
+            cmp_eq <= 1'b1;
             bs <= cmp;
             frame <= 1'b0;
             dac1 <= pulse1;
@@ -219,6 +227,8 @@ module okesigma_logic (
             calc <= pulse_cal;
         end else begin
             // Dump and next step at 3T/4
+            ref_pre <= 1'b0;
+            cmp_eq <= 1'b0;
             frame <= 1'b1;
             dac1 <= DUMP;
             dac2 <= DUMP;

@@ -3,11 +3,11 @@
 .subckt okesigma vdda vddd vss inp inn vcm vref
 + strobe dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump
 + int1_rst int2_rst steer_straight steer_swap steer_dump in_en code0 code1 code2 code3 code4 half
-+ cmp
++ cmp_eq ref_pre cmp
 
 * bias and reference
 xbias vdda vss vbp vbpc vbn vbnc icmp bias
-xref vdda vss vref gp gpc vbp vbpc vbn vbnc vr vr ref
+xref vdda vss vref gp gpc vbp vbpc vbn vbnc vr vr ref_pre_a ref_pre_b ref
 xdac vdda vss vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
 * first integrator and its bank
@@ -24,7 +24,7 @@ xint2 vdda vss x2p x2n o2p o2n vbp vbpc vbnc int2_rst_a int2
 xbank2 x2p x2n code0_a code1_a code2_a code3_a code4_a half_a vss capbank2
 
 * comparator, inputs crossed as at the steering
-xcmp vdda vddd vss o2n o2p icmp strobe_a cmp comparator
+xcmp vdda vddd vss o2n o2p icmp strobe_a cmp_eq_a cmp_eq_b cmp comparator
 
 * DAC steering
 xsw1 vdda vss p1 n1 x1p x1n vdump gp_dac1_up gp_dac1_dn gp_dac1_dump gn_dac1_up gn_dac1_dn gn_dac1_dump dac_switch
@@ -43,7 +43,8 @@ xdrcd vdda vss calc_dn_a gn_calc_dn gp_calc_dn dac_driver
 xdrcz vdda vss calc_dump_a gn_calc_dump gp_calc_dump dac_driver
 
 * logic buffers and level shifters
-* Each logic output reaches its shifter through a kit buffer, so every shifter sees a real 1.2 V driver.
+* Each control that switches during conversion reaches its shifter through a kit
+* buffer, so every such shifter sees a real 1.2 V driver and the pulse skew is real.
 xcl01 vdda vddd vss strobe strobe_a strobe_b logic_port
 xcl02 vdda vddd vss dac1_up dac1_up_a dac1_up_b logic_port
 xcl03 vdda vddd vss dac1_dn dac1_dn_a dac1_dn_b logic_port
@@ -54,18 +55,22 @@ xcl07 vdda vddd vss dac2_dump dac2_dump_a dac2_dump_b logic_port
 xcl08 vdda vddd vss calc_up calc_up_a calc_up_b logic_port
 xcl09 vdda vddd vss calc_dn calc_dn_a calc_dn_b logic_port
 xcl10 vdda vddd vss calc_dump calc_dump_a calc_dump_b logic_port
-xcl11 vdda vddd vss int1_rst int1_rst_a int1_rst_b logic_port
-xcl12 vdda vddd vss int2_rst int2_rst_a int2_rst_b logic_port
-xcl13 vdda vddd vss steer_straight steer_straight_a steer_straight_b logic_port
-xcl14 vdda vddd vss steer_swap steer_swap_a steer_swap_b logic_port
-xcl15 vdda vddd vss steer_dump steer_dump_a steer_dump_b logic_port
-xcl16 vdda vddd vss in_en in_en_a in_en_b logic_port
-xcl17 vdda vddd vss code0 code0_a code0_b logic_port
-xcl18 vdda vddd vss code1 code1_a code1_b logic_port
-xcl19 vdda vddd vss code2 code2_a code2_b logic_port
-xcl20 vdda vddd vss code3 code3_a code3_b logic_port
-xcl21 vdda vddd vss code4 code4_a code4_b logic_port
-xcl22 vdda vddd vss half half_a half_b logic_port
+xcl11 vdda vddd vss cmp_eq cmp_eq_a cmp_eq_b logic_port
+
+* level shifters of the controls that hold still during conversion
+xls01 vdda vddd vss int1_rst int1_rst_a int1_rst_b level_shifter
+xls02 vdda vddd vss int2_rst int2_rst_a int2_rst_b level_shifter
+xls03 vdda vddd vss steer_straight steer_straight_a steer_straight_b level_shifter
+xls04 vdda vddd vss steer_swap steer_swap_a steer_swap_b level_shifter
+xls05 vdda vddd vss steer_dump steer_dump_a steer_dump_b level_shifter
+xls06 vdda vddd vss in_en in_en_a in_en_b level_shifter
+xls07 vdda vddd vss code0 code0_a code0_b level_shifter
+xls08 vdda vddd vss code1 code1_a code1_b level_shifter
+xls09 vdda vddd vss code2 code2_a code2_b level_shifter
+xls10 vdda vddd vss code3 code3_a code3_b level_shifter
+xls11 vdda vddd vss code4 code4_a code4_b level_shifter
+xls12 vdda vddd vss half half_a half_b level_shifter
+xls13 vdda vddd vss ref_pre ref_pre_a ref_pre_b level_shifter
 .ends okesigma
 
 .subckt logic_port vdda vddd vss in out out_n

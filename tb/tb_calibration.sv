@@ -60,6 +60,7 @@ module tb_calibration;
     wire in_en;
     wire [4:0] code;
     wire half, bs, frame, cal_done;
+    wire cmp_eq, ref_pre;
 
     okesigma_logic dut (.*);
 
@@ -299,12 +300,15 @@ module tb_calibration;
     always @(posedge dac2_dump) check_phase(3.0 * QUARTER, "DAC2 pulse end");
     always @(posedge frame) check_phase(3.0 * QUARTER, "frame rise");
     always @(negedge frame) check_phase(QUARTER, "frame fall");
+    always @(posedge cmp_eq) check_phase(QUARTER, "comparator equalise start");
+    always @(negedge cmp_eq) check_phase(3.0 * QUARTER, "comparator equalise end");
+    always @(posedge ref_pre) if (running) fail("reference precharge rose outside reset");
 
     // Only falling edges may move the registered outputs
-    wire [23:0] falling_outputs = {dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
+    wire [25:0] falling_outputs = {dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
                                    calc_up, calc_dn, calc_dump, int1_rst, int2_rst,
                                    steer_straight, steer_swap, steer_dump, in_en, code,
-                                   half, bs, frame, cal_done};
+                                   half, bs, frame, cal_done, cmp_eq, ref_pre};
 
     always @(falling_outputs) begin
         if (running && $realtime != last_fall) fail("registered output changed away from a falling clock edge");

@@ -6,7 +6,7 @@ module tb_reset;
 
     localparam real QUARTER = 78.125 / 4.0;
     localparam real SAMPLE_STEP = 0.5;
-    localparam int OUTPUT_COUNT = 25;
+    localparam int OUTPUT_COUNT = 27;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -25,13 +25,14 @@ module tb_reset;
     wire in_en;
     wire [4:0] code;
     wire half, bs, frame, cal_done;
+    wire cmp_eq, ref_pre;
 
     okesigma_logic dut (.*);
 
     wire [OUTPUT_COUNT-1:0] outputs = {strobe, dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
                                        calc_up, calc_dn, calc_dump, int1_rst, int2_rst,
                                        steer_straight, steer_swap, steer_dump, in_en, code,
-                                       half, bs, frame, cal_done};
+                                       half, bs, frame, cal_done, cmp_eq, ref_pre};
 
     logic [OUTPUT_COUNT-1:0] ever_unknown = '0;
     int unknown_samples = 0;

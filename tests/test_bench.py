@@ -33,22 +33,59 @@ def test_rising_edges_ignore_falling():
 
 
 def bitstream_waves(bits, start=0.0):
-    # frame rises at 3T/4 and bs changes just after T/4, as the logic drives them
+    # strobe is high from 0 to T/2 and bs changes just after T/4, as the logic drives them
     time = np.linspace(start, start + len(bits) * PERIOD, len(bits) * 400 + 1)
-    frame = square(time, start, 0.75, 1.0)
+    strobe = square(time, start, 0.0, 0.5)
     index = np.clip(((time - start - 0.3 * PERIOD) // PERIOD).astype(int), 0, len(bits) - 1)
     bs = np.where(np.array(bits)[index] == 1, VDDD, 0.0)
     bs[time < start + 0.3 * PERIOD] = 0.0
-    return {"time": time, "frame_l": frame, "bs_l": bs}
+    return {"time": time, "strobe_l": strobe, "bs_l": bs}
 
 
 def test_bits_at_frames_reads_each_bit():
-    print("bench: bits sampled at the frame edges")
+    print("bench: bits sampled at 3T/4, a quarter period after strobe falls")
     pattern = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0]
     table = bitstream_waves(pattern)
     frames, bits = bench.bits_at_frames(table, VDDD, 0.0, len(pattern))
     assert list(bits) == pattern
     assert np.allclose(np.diff(frames), PERIOD, rtol=1e-3)
+    assert np.allclose(frames % PERIOD, 0.75 * PERIOD, atol=PERIOD / 200)
+
+
+def test_time_average_of_uneven_samples():
+    print("bench: time average of a current sampled densely at its edges")
+    # A 10 uA base with 100 uA pulses whose edges take 0.01 T and whose top
+    # lasts 0.09 T has a mean of 19 uA. Every corner of the pulse is a sample,
+    # so the trapezoidal rule is exact here.
+    pulse = [np.linspace(k, k + 0.11, 221) for k in range(20)]
+    quiet = [np.linspace(k + 0.11, k + 1.0, 4)[1:-1] for k in range(20)]
+    time = np.sort(np.concatenate(pulse + quiet + [[20.0]])) * PERIOD
+    current = 10e-6 + 90e-6 * np.interp((time / PERIOD) % 1.0, [0.0, 0.01, 0.10, 0.11, 1.0],
+                                        [0.0, 1.0, 1.0, 0.0, 0.0])
+    mean = bench.time_average(time, current)
+    print(f"bench: time average {mean * 1e6:.2f} uA, sample mean {np.mean(current) * 1e6:.2f} uA")
+    assert mean == pytest.approx(19e-6, rel=1e-3)
+    assert abs(np.mean(current) - 19e-6) > 19e-6
+
+
+@pytest.mark.parametrize("time, values", [
+    ([0.0], [1.0]),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0]),
+    ([0.0, 1.0], [1.0, float("nan")]),
+    ([0.0, 1.0, 2.0], [1.0, 1.0]),
+])
+def test_time_average_rejects_garbage(time, values):
+    print(f"bench: time average rejects {time} / {values}")
+    with pytest.raises(bench.BenchError):
+        bench.time_average(time, values)
+
+
+def test_transient_cost_parses_rusage():
+    print("bench: points and iterations from rusage")
+    log = "Total analysis time (seconds) = 3.2\nTransient timepoints = 1234\nTransient iterations = 5678\n"
+    assert bench.transient_cost(log) == {"points": 1234, "iterations": 5678}
+    with pytest.raises(bench.BenchError):
+        bench.transient_cost("Transient timepoints = 1234\n")
 
 
 def test_bits_at_frames_too_short_fails():
@@ -96,13 +133,13 @@ def test_code_at_reads_bits():
 def test_read_table_checks_columns(tmp_path):
     print("bench: wrdata tables, good, garbled and missing")
     good = tmp_path / "good.txt"
-    good.write_text(" time bs_l frame_l\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n")
-    table = bench.read_table(good, ["bs_l", "frame_l"])
+    good.write_text(" time bs_l strobe_l\n 0 0 0\n 1e-9 1.2 0\n 2e-9 1.2 1.2\n")
+    table = bench.read_table(good, ["bs_l", "strobe_l"])
     assert table["bs_l"][1] == pytest.approx(1.2)
     with pytest.raises(bench.BenchError):
         bench.read_table(good, ["cal_done_l"])
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time bs_l frame_l\n 0 0 0\n 1e-9 1.2\n 2e-9 1.2 1.2\n")
+    garbled.write_text(" time bs_l strobe_l\n 0 0 0\n 1e-9 1.2\n 2e-9 1.2 1.2\n")
     with pytest.raises(bench.BenchError):
         bench.read_table(garbled, ["bs_l"])
     with pytest.raises(bench.BenchError):

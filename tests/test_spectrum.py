@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from okesigma import spectrum
 from okesigma.loop import simulate, sine_input
 from okesigma.spectrum import (BAND, POINTS, SAMPLE_RATE, main, measure, measure_bitstream,
                                read_bitstream, worst_corner)
@@ -18,22 +19,36 @@ TONE_CYCLES = 51
 AMPLITUDE = 0.5
 SEEDS = 16
 
+# The specification's tone is exactly 10 kHz, which is 51.2 bins.
+TEN_KHZ_CYCLES = 10e3 * POINTS / SAMPLE_RATE
 
-def noisy_sine(snr_db, seed, amplitude=AMPLITUDE):
+
+def noisy_sine(snr_db, seed, amplitude=AMPLITUDE, cycles=TONE_CYCLES, offset=0.0):
     # set the noise variance so that its in-band share gives snr_db
     in_band_fraction = BAND / (SAMPLE_RATE / 2.0)
     variance = (AMPLITUDE ** 2 / 2.0) / 10.0 ** (snr_db / 10.0) / in_band_fraction
     rng = np.random.default_rng(seed)
     time = np.arange(POINTS)
-    tone = amplitude * np.sin(2.0 * np.pi * TONE_CYCLES * time / POINTS + 0.4)
-    return tone + rng.normal(0.0, math.sqrt(variance), POINTS)
+    tone = amplitude * np.sin(2.0 * np.pi * cycles * time / POINTS + 0.4)
+    return offset + tone + rng.normal(0.0, math.sqrt(variance), POINTS)
 
 
-def mean_sndr(snr_db, amplitude=AMPLITUDE):
+def mean_sndr(snr_db, amplitude=AMPLITUDE, cycles=TONE_CYCLES, offset=0.0):
     # Average the noise over 16 seeds, because one record scatters by about 0.45 dB.
-    ratios = [10.0 ** (-measure(noisy_sine(snr_db, seed, amplitude)).sndr_db / 10.0)
+    ratios = [10.0 ** (-measure(noisy_sine(snr_db, seed, amplitude, cycles, offset)).sndr_db / 10.0)
               for seed in range(SEEDS)]
     return -10.0 * math.log10(np.mean(ratios))
+
+
+# Known-answer cases: (SNR, cycles, DC offset). The 100 dB case shows a
+# window's lobe spreading past the tone bins.
+KNOWN_CASES = [(70.0, TONE_CYCLES, 0.0), (70.0, TEN_KHZ_CYCLES, 0.0), (70.0, 51.5, 0.0),
+               (70.0, TEN_KHZ_CYCLES, 0.05), (100.0, TEN_KHZ_CYCLES, 0.0)]
+
+
+def known_case_errors():
+    return [mean_sndr(snr_db, cycles=cycles, offset=offset) - snr_db
+            for snr_db, cycles, offset in KNOWN_CASES]
 
 
 def write_bits(path, bits):
@@ -45,6 +60,39 @@ def test_known_snr(snr_db):
     reading = mean_sndr(snr_db)
     print(f"spectrum: white noise at {snr_db:.0f} dB reads {reading:.2f} dB")
     assert abs(reading - snr_db) < 0.5
+
+
+@pytest.mark.parametrize("snr_db, cycles, offset", KNOWN_CASES)
+def test_known_snr_off_bin(snr_db, cycles, offset):
+    reading = mean_sndr(snr_db, cycles=cycles, offset=offset)
+    print(f"spectrum: {snr_db:.0f} dB sine at {cycles:.2f} bins with {offset} DC reads {reading:.2f} dB")
+    assert abs(reading - snr_db) < 0.5
+
+
+def doubled_window(points, single=spectrum.window):
+    return single(points) ** 2
+
+
+@pytest.mark.parametrize("mutation, name, value", [
+    ("missing window", "window", np.ones),
+    ("doubled window", "window", doubled_window),
+    ("DC counted as noise", "DC_BINS", 0),
+    ("tone width cut to one bin", "TONE_HALF_WIDTH", 0),
+])
+def test_known_cases_catch_mutation(monkeypatch, mutation, name, value):
+    # apply the slip to the measurement and expect a known case to miss
+    monkeypatch.setattr(spectrum, name, value)
+    errors = known_case_errors()
+    print(f"spectrum: with {mutation} the known cases read {np.round(errors, 2)} dB off")
+    assert max(abs(error) for error in errors) > 1.0
+
+
+def test_no_harmonic_in_band_fails():
+    # a 30 kHz tone puts its second harmonic out of band, so THD can't be read
+    cycles = 30e3 * POINTS / SAMPLE_RATE
+    with pytest.raises(ValueError, match="harmonic"):
+        measure(noisy_sine(70.0, 0, cycles=cycles))
+    print("spectrum: a tone with no in-band harmonic fails")
 
 
 def test_amplitude_factor_of_two_is_caught():
@@ -147,10 +195,12 @@ def test_command_line(tmp_path, capsys):
     assert "line 1001" in capsys.readouterr().err
 
 
-def test_ideal_loop_sndr():
+@pytest.mark.parametrize("cycles", [TONE_CYCLES, TEN_KHZ_CYCLES])
+def test_ideal_loop_sndr(cycles):
     settle = 1024
-    u = sine_input(settle + POINTS, TONE_CYCLES, POINTS, -6.0)
+    u = sine_input(settle + POINTS, cycles, POINTS, -6.0)
     figures = measure_bitstream(simulate(u))
     print(f"spectrum: ideal loop at -6 dBFS, {figures.tone_hz:.1f} Hz: "
           f"SNDR {figures.sndr_db:.2f} dB, THD {figures.thd_db:.2f} dBc")
     assert 75.0 < figures.sndr_db < 90.0
+    assert math.isfinite(figures.thd_db)

@@ -12,7 +12,9 @@ C {ipin.sym} 440 -440 0 0 {name=p4 lab=inp}
 C {ipin.sym} 580 -440 0 0 {name=p5 lab=inn}
 C {ipin.sym} 720 -440 0 0 {name=p6 lab=ibn}
 C {ipin.sym} 860 -440 0 0 {name=p7 lab=strobe}
-C {opin.sym} 1000 -440 0 0 {name=p8 lab=out}
+C {ipin.sym} 1000 -440 0 0 {name=p9 lab=eq}
+C {ipin.sym} 1140 -440 0 0 {name=p10 lab=eq_n}
+C {opin.sym} 1280 -440 0 0 {name=p8 lab=out}
 T {bias from ibn} -40 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=4u w=1u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 1 0 {name=l1 sig_type=std_logic lab=ibn}
@@ -164,7 +166,7 @@ C {lab_pin.sym} 1160 1790 1 0 {name=l93 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 1120 1820 0 0 {name=l94 sig_type=std_logic lab=strobe_n}
 C {lab_pin.sym} 1160 1850 3 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1820 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {clears the detector in reset} 1240 1800 0 0 0.2 0.2 {}
+T {clears the detector in reset; MT5 holds it low once the other side has won} 1240 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 1820 0 0 {name=MT4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1790 1 0 {name=l97 sig_type=std_logic lab=y_lost}
 C {lab_pin.sym} 1640 1820 0 0 {name=l98 sig_type=std_logic lab=strobe_n}
@@ -183,13 +185,13 @@ C {lab_pin.sym} 640 2050 1 0 {name=l105 sig_type=std_logic lab=strobe_n}
 C {lab_pin.sym} 600 2080 0 0 {name=l106 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 640 2110 3 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2080 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {down-shifter into a vddd latch} -40 2230 0 0 0.4 0.4 {}
+T {down-shifter into a vddd latch without ratioed set} -40 2230 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2340 0 0 {name=MH1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2310 1 0 {name=l109 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 80 2340 0 0 {name=l110 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 120 2370 3 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2340 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {overpowers MQ3 to set the latch} 200 2320 0 0 0.2 0.2 {}
+T {sets the latch while MC1 cuts the pull-up of hold_n, so nothing fights it} 200 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 2340 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2310 1 0 {name=l113 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 600 2340 0 0 {name=l114 sig_type=std_logic lab=y_lost}
@@ -199,9 +201,9 @@ T {as MH1} 720 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2340 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 2370 3 0 {name=l117 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1120 2340 0 0 {name=l118 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 1160 2310 1 0 {name=l119 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1160 2310 1 0 {name=l119 sig_type=std_logic lab=h_up}
 C {lab_pin.sym} 1160 2340 0 1 {name=l120 sig_type=std_logic lab=vddd}
-T {minimum, easy to overwrite} 1240 2320 0 0 0.2 0.2 {}
+T {keeper, in series with MC2} 1240 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 2340 0 0 {name=MQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2310 1 0 {name=l121 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1640 2340 0 0 {name=l122 sig_type=std_logic lab=hold_n}
@@ -211,7 +213,7 @@ T {} -40 2490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2600 0 0 {name=MQ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2630 3 0 {name=l125 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 80 2600 0 0 {name=l126 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 120 2570 1 0 {name=l127 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 120 2570 1 0 {name=l127 sig_type=std_logic lab=hn_up}
 C {lab_pin.sym} 120 2600 0 1 {name=l128 sig_type=std_logic lab=vddd}
 T {as MQ1} 200 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 2600 0 0 {name=MQ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -279,3 +281,48 @@ C {lab_pin.sym} 1180 3070 3 0 {name=l170 sig_type=std_logic lab=vss}
 C {capa.sym} 1360 3040 0 0 {name=Cw16 m=1 value=3f}
 C {lab_pin.sym} 1360 3010 1 0 {name=l171 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1360 3070 3 0 {name=l172 sig_type=std_logic lab=vss}
+T {input equaliser, on from T/4 to 3T/4 after the decision is captured} -40 3250 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3360 0 0 {name=MEQ1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3330 1 0 {name=ln1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 3360 0 0 {name=ln2 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 120 3390 3 0 {name=ln3 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 120 3360 0 1 {name=ln4 sig_type=std_logic lab=vss}
+T {shorts the input diode nodes, so no period leaves memory} 200 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 3360 0 0 {name=MEQ2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3390 3 0 {name=ln5 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 600 3360 0 0 {name=ln6 sig_type=std_logic lab=eq_n}
+C {lab_pin.sym} 640 3330 1 0 {name=ln7 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 640 3360 0 1 {name=ln8 sig_type=std_logic lab=vdda}
+T {complement, cancels most of MEQ1 charge} 720 3340 0 0 0.2 0.2 {}
+T {detector keepers, cross-coupled} -40 3510 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3620 0 0 {name=MT5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3590 1 0 {name=ln9 sig_type=std_logic lab=x_lost}
+C {lab_pin.sym} 80 3620 0 0 {name=ln10 sig_type=std_logic lab=y_lost}
+C {lab_pin.sym} 120 3650 3 0 {name=ln11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3620 0 1 {name=ln12 sig_type=std_logic lab=vss}
+T {holds x_lost low once y_lost is set} 200 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 3620 0 0 {name=MT6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3590 1 0 {name=ln13 sig_type=std_logic lab=y_lost}
+C {lab_pin.sym} 600 3620 0 0 {name=ln14 sig_type=std_logic lab=x_lost}
+C {lab_pin.sym} 640 3650 3 0 {name=ln15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 3620 0 1 {name=ln16 sig_type=std_logic lab=vss}
+T {as MT5} 720 3600 0 0 0.2 0.2 {}
+T {hold latch pull-up cut-offs} -40 3770 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3880 0 0 {name=MC1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3910 3 0 {name=ln17 sig_type=std_logic lab=hn_up}
+C {lab_pin.sym} 80 3880 0 0 {name=ln18 sig_type=std_logic lab=x_lost}
+C {lab_pin.sym} 120 3850 1 0 {name=ln19 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 120 3880 0 1 {name=ln20 sig_type=std_logic lab=vddd}
+T {off while x_lost sets, so MH1 meets no pull-up} 200 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 3880 0 0 {name=MC2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3910 3 0 {name=ln21 sig_type=std_logic lab=h_up}
+C {lab_pin.sym} 600 3880 0 0 {name=ln22 sig_type=std_logic lab=y_lost}
+C {lab_pin.sym} 640 3850 1 0 {name=ln23 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 640 3880 0 1 {name=ln24 sig_type=std_logic lab=vddd}
+T {as MC1 for MH2} 720 3860 0 0 0.2 0.2 {}
+C {capa.sym} 1180 3880 0 0 {name=Cw17 m=1 value=1f}
+C {lab_pin.sym} 1180 3850 1 0 {name=ln25 sig_type=std_logic lab=hn_up}
+C {lab_pin.sym} 1180 3910 3 0 {name=ln26 sig_type=std_logic lab=vss}
+C {capa.sym} 1360 3880 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 1360 3850 1 0 {name=ln27 sig_type=std_logic lab=h_up}
+C {lab_pin.sym} 1360 3910 3 0 {name=ln28 sig_type=std_logic lab=vss}

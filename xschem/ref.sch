@@ -16,25 +16,25 @@ C {lab_pin.sym} 220 -170 0 1 {name=l5 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 220 -230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=vdda}
-T {sense input, 800 um2 against 1/f} 230 -160 0 0 0.2 0.2 {}
+T {sense input, 160 um2 against 1/f} 230 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l9 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {reference input} 430 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {10 uA sink, short L keeps vbn light} 230 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {SINK4} 230 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {10 uA sink, short L keeps vbn light} 430 140 0 0 0.2 0.2 {}
+T {SINK5} 430 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l23 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 220 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {cascode} 230 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M7 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l25 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 420 -30 0 1 {name=l25 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 380 0 0 0 {name=l26 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 30 0 1 {name=l27 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 420 0 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l31 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 220 -100 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {mirror cascode} 230 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -70 0 1 {name=l33 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 420 -70 0 1 {name=l33 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -130 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
@@ -72,9 +72,13 @@ C {lab_pin.sym} 420 -430 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 -400 0 1 {name=l44 sig_type=std_logic lab=vdda}
 T {1 unit} 430 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=68u l=68u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {7 pF to vss sets the dominant pole. With the unit gates tied to vdda it also divides the supply ramp, so gp starts near its working point instead of slewing down from vdda.} 630 -260 0 0 0.2 0.2 {}
+T {CCOMP} 630 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=R2 w=1e-6 l=2e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
+C {lab_pin.sym} 600 -480 0 0 {name=l90 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 600 -420 0 0 {name=l91 sig_type=std_logic lab=cz}
+T {RZTEXT} 630 -440 0 0 0.2 0.2 {}
 T {Reference branch} 900 -400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=10u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l47 sig_type=std_logic lab=g1}
@@ -98,6 +102,30 @@ C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=R1 w=2e-6 l=381e-6 m=1 model=rppd body
 C {lab_pin.sym} 1000 220 0 0 {name=l59 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1000 280 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {Rref 49.4 kOhm, Rin scaled by 1.2 and the 2.9% leak} 1030 290 0 0 0.2 0.2 {}
+T {Output isolation and gp precharge} 1400 -400 0 0 0.4 0.4 {}
+T {While pre is high the OTA output is open and the 32-unit branch is diode-connected into Rref, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 1520 -170 0 1 {name=l94 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 -200 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -200 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -230 0 1 {name=l96 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1680 -200 0 0 {name=l97 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1720 -170 0 1 {name=l98 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1720 -200 0 1 {name=l99 sig_type=std_logic lab=vdda}
+T {ISOTEXT} 1530 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M17 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l110 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1480 0 0 0 {name=l111 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1520 30 0 1 {name=l112 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1520 0 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M18 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l114 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1680 0 0 0 {name=l115 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 1720 30 0 1 {name=l116 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1720 0 0 1 {name=l117 sig_type=std_logic lab=vdda}
+T {PRETEXT} 1530 50 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.4 0.4 {}
 C {capa.sym} 100 500 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 100 470 0 0 {name=l61 sig_type=std_logic lab=tail}
@@ -132,6 +160,12 @@ C {lab_pin.sym} 1000 530 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {capa.sym} 1100 500 0 0 {name=Cw11 value=10f}
 C {lab_pin.sym} 1100 470 0 0 {name=l81 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1100 530 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 500 0 0 {name=Cw12 value=10f}
+C {lab_pin.sym} 1200 470 0 0 {name=l118 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1200 530 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {capa.sym} 1300 500 0 0 {name=Cw13 value=10f}
+C {lab_pin.sym} 1300 470 0 0 {name=l120 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 1300 530 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=vref}
@@ -143,3 +177,5 @@ C {ipin.sym} -200 -240 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}
 C {iopin.sym} -200 -200 0 0 {name=p10 lab=vr}
 C {ipin.sym} -200 -180 0 0 {name=p11 lab=fb}
+C {ipin.sym} -200 -160 0 0 {name=p12 lab=pre}
+C {ipin.sym} -200 -140 0 0 {name=p13 lab=pre_n}

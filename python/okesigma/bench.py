@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -18,14 +19,26 @@ LOGIC_OUTPUTS = [
     "calc_up", "calc_dn", "calc_dump", "int1_rst", "int2_rst",
     "steer_straight", "steer_swap", "steer_dump", "in_en",
     "code4", "code3", "code2", "code1", "code0", "half", "bs", "frame", "cal_done",
+    "cmp_eq", "ref_pre",
 ]
 
 CORE_CONTROLS = [
     "strobe", "dac1_up", "dac1_dn", "dac1_dump", "dac2_up", "dac2_dn", "dac2_dump",
     "calc_up", "calc_dn", "calc_dump", "int1_rst", "int2_rst",
     "steer_straight", "steer_swap", "steer_dump", "in_en",
-    "code0", "code1", "code2", "code3", "code4", "half",
+    "code0", "code1", "code2", "code3", "code4", "half", "cmp_eq", "ref_pre",
 ]
+
+# Controls that hold still during conversion. They reach the core through
+# 1 kOhm, which stands for a logic cell's output, because their edges set no
+# figure and a kit buffer on each would cost device evaluations.
+STATIC_CONTROLS = [
+    "int1_rst", "int2_rst", "steer_straight", "steer_swap", "steer_dump", "in_en",
+    "code0", "code1", "code2", "code3", "code4", "half", "ref_pre",
+]
+
+# frame is not bridged back, so bs is read a quarter period after strobe falls
+ANALOG_OUTPUTS = [name for name in LOGIC_OUTPUTS if name != "frame"]
 
 
 class BenchError(RuntimeError):
@@ -54,12 +67,17 @@ def includes(settings):
     ])
 
 
-def core_instance(name="xdut"):
-    ports = ["vdda", "vddd", "0", "inp", "inn", "vcm", "vref"] + [f"{c}_l" for c in CORE_CONTROLS] + ["cmp_l"]
+def control_node(name):
+    return f"{name}_s" if name in STATIC_CONTROLS else f"{name}_l"
+
+
+def core_instance(name="xdut", subckt="okesigma", extra=()):
+    ports = (["vdda", "vddd", "0", "inp", "inn", "vcm", "vref"] + [control_node(c) for c in CORE_CONTROLS]
+             + ["cmp_l"] + list(extra))
     lines = [f"{name} " + " ".join(ports[:7])]
     for start in range(7, len(ports), 8):
         lines.append("+ " + " ".join(ports[start:start + 8]))
-    lines[-1] += " okesigma"
+    lines[-1] += f" {subckt}"
     return "\n".join(lines)
 
 
@@ -75,7 +93,9 @@ def logic_block(cal_en, code_in=0):
         for bit in range(5)
     )
     outputs = " ".join(LOGIC_OUTPUTS)
-    analog = " ".join(f"{name}_l" for name in LOGIC_OUTPUTS)
+    bridged = " ".join(ANALOG_OUTPUTS)
+    analog = " ".join(f"{name}_l" for name in ANALOG_OUTPUTS)
+    static_lines = "\n".join(f"rs_{name} {name}_l {name}_s 1k" for name in STATIC_CONTROLS)
     return f"""
 * logic inputs through 100 Ohm
 vclk clk_s 0 pulse(0 {{vddd}} {PERIOD / 2:.6g} 200p 200p {PERIOD / 4 - 200e-12:.6g} {PERIOD / 2:.6g})
@@ -103,8 +123,11 @@ alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 * clock edge, and a step rejected after such a cut stopped the run with
 * "time reversal".
 .model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3e-9
-abridge_out [{outputs}]
+abridge_out [{bridged}]
 + [{analog}] to_analog
+
+* static controls through 1 kOhm
+{static_lines}
 """
 
 
@@ -201,9 +224,14 @@ def code_at(table, at, vddd):
     return code
 
 
+def falling_edges(time, wave, level):
+    return rising_edges(time, -np.asarray(wave), -level)
+
+
 def bits_at_frames(table, vddd, start, count):
-    # sample bs at each frame rise after start, so each bit is read mid-pulse
-    frames = rising_edges(table["time"], table["frame_l"], vddd / 2)
+    # Sample bs where frame rises, a quarter period after strobe falls, so
+    # each bit is read mid-pulse.
+    frames = falling_edges(table["time"], table["strobe_l"], vddd / 2) + PERIOD / 4
     frames = frames[frames > start]
     if len(frames) < count:
         raise BenchError(f"only {len(frames)} frames after {start:.3g} s, {count} needed")
@@ -211,53 +239,149 @@ def bits_at_frames(table, vddd, start, count):
     return frames[:count], bits.astype(int)
 
 
-def static_core(gates, vdda="vdda"):
-    # leaf blocks with static switch gates and ammeters between stages
-    high = "{vdd}"
-    levels = "\n".join(f"vg_{name} g_{name} 0 {high if on else 0}" for name, on in sorted(gates.items()))
-    return f"""
-* static gate levels
-{levels}
+def time_average(time, values):
+    # average over time with the trapezoidal rule, since time points cluster at edges
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise BenchError(f"need matching time and value vectors, got {time.shape} and {values.shape}")
+    if not np.all(np.diff(time) >= 0) or time[-1] <= time[0]:
+        raise BenchError("time does not increase")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("values hold NaN or infinity")
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
-* blocks
-xbias {vdda} 0 vbp vbpc vbn vbnc icmp bias
-xref {vdda} 0 vref gp gpc vbp vbpc vbn vbnc vr vr ref
-xdac {vdda} 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
-xin inp inn x1p x1n g_in_en 0 input
-xint1 {vdda} 0 x1p x1n o1p o1n vbp vbpc vbnc g_int1_rst vcm vdump int1
-xbank1 x1p x1n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank1
-xsteer o1n o1p s2p s2n vdump g_straight g_swap g_dumpc 0 int1_steer
-vam_p s2p x2p 0
-vam_n s2n x2n 0
-xint2 {vdda} 0 x2p x2n o2p o2n vbp vbpc vbnc g_int2_rst int2
-xbank2 x2p x2n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank2
-vac_p o2n cip 0
-vac_n o2p cin 0
-xcmp {vdda} vddd 0 cip cin icmp g_strobe cmp comparator
-xsw1 {vdda} 0 p1 n1 x1p x1n vdump g_p1_up g_p1_dn g_p1_dump g_n1_up g_n1_dn g_n1_dump dac_switch
-xsw2 {vdda} 0 p2 n2 x2p x2n vdump g_p2_up g_p2_dn g_p2_dump g_n2_up g_n2_dn g_n2_dump dac_switch
-xswc {vdda} 0 pc nc x2p x2n vdump g_pc_up g_pc_dn g_pc_dump g_nc_up g_nc_dn g_nc_dump dac_switch
+
+def ac_core():
+    """The analog core with ammeters between int1 and int2 and between int2 and
+    the comparator, and its integrator nodes brought out as ports.
+
+    The core is copied from the same top netlist with its instances in the same
+    order, so a mismatch sample draws the same devices as in the transient.
+    """
+    text = (ROOT / "spice" / "okesigma.spice").read_text()
+    body = re.search(r"^\.subckt okesigma (.*?)^\.ends okesigma", text, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise BenchError("spice/okesigma.spice holds no okesigma subcircuit")
+    lines = body.group(0).splitlines()
+    rewired = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "xsteer":
+            # int1's output reaches int2 through ammeters
+            fields[3:5] = ["s2p", "s2n"]
+        elif fields and fields[0] == "xcmp":
+            # int2's output reaches the comparator through ammeters
+            fields[4:6] = ["c2p", "c2n"]
+        rewired.append(" ".join(fields) if fields and fields[0] in ("xsteer", "xcmp") else line)
+    if sum(1 for line in rewired if line.split()[:1] in (["xsteer"], ["xcmp"])) != 2:
+        raise BenchError("the core has no single xsteer and xcmp to probe")
+    rewired[0] = rewired[0].replace(".subckt okesigma", ".subckt okesigma_ac", 1)
+    ports_end = next(index for index, line in enumerate(rewired[1:], 1) if not line.startswith("+"))
+    rewired.insert(ports_end, "+ x1p x1n x2p x2n s2p s2n o2p o2n c2p c2n")
+    rewired[-1] = ".ends okesigma_ac"
+    return "\n".join(rewired)
+
+
+AC_PORTS = ["x1p", "x1n", "x2p", "x2n", "s2p", "s2n", "o2p", "o2n", "c2p", "c2n"]
+
+
+def parked_controls(code, half=True):
+    """Logic levels of conversion between pulses, with every DAC on its dump node."""
+    levels = {name: False for name in CORE_CONTROLS}
+    levels.update({"dac1_dump": True, "dac2_dump": True, "calc_dump": True,
+                   "steer_straight": True, "in_en": True, "half": half})
+    for bit in range(5):
+        levels[f"code{bit}"] = bool((code >> bit) & 1)
+    return levels
+
+
+def gain_lines(name, probe_p, probe_n, low, high):
+    # A = T gm/C from the change of 1/|H|^2 between the sweep's ends
+    return f"""ac dec 10 {low:g} {high:g}
+let h = mag(i({probe_p}) - i({probe_n}))
+let last = length(h) - 1
+let w = 2*pi*real(frequency)
+let {name} = {PERIOD:g} / sqrt((1/h[last]^2 - 1/h[0]^2) / (w[last]^2 - w[0]^2))
+print {name}
 """
 
 
-def parked_gates(code, half=True):
-    # normal conversion with every DAC on its dump node; PMOS gates are active low
-    gates = {"in_en": True, "int1_rst": False, "int2_rst": False, "straight": True, "swap": False,
-             "dumpc": False, "strobe": False, "half": half}
-    for bit in range(5):
-        gates[f"code{bit}"] = bool((code >> bit) & 1)
-    for group in ("1", "2", "c"):
-        gates.update({f"p{group}_up": True, f"p{group}_dn": True, f"p{group}_dump": False,
-                      f"n{group}_up": False, f"n{group}_dn": False, f"n{group}_dump": True})
-    return gates
+def gain_deck(settings, code, low=200e3, high=400e3):
+    """Small-signal gain of int1 and int2 at a code, each loaded by its next stage."""
+    levels = "\n".join(f"vc_{name} {control_node(name)} 0 {'{vddd}' if on else 0}"
+                        for name, on in parked_controls(code).items())
+    return f"""okesigma integrator gain at code {code}
+{includes(settings)}
+{ac_core()}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vref_src vref_s 0 1.2
+rref_src vref_s vref 1k
+cpin_vref vref 0 1p
+ecm cm_s 0 vcm 0 1
+rinp cm_s inp 100
+rinn cm_s inn 100
+vc_cmp cmp_l 0 0
+
+* static logic levels
+{levels}
+
+{core_instance(subckt="okesigma_ac", extra=AC_PORTS)}
+vam_p s2p x2p 0
+vam_n s2n x2n 0
+vac_p o2n c2p 0
+vac_n o2p c2n 0
+
+* DC servos: with no loop around them the integrators' offsets would drive
+* them to a rail in the operating point, while 1 kH is open at 200 kHz.
+lservo1 x1p x1n 1k
+lservo2 x2p x2n 1k
+iac1p 0 x1p dc 0 ac 0.5
+iac1n 0 x1n dc 0 ac -0.5
+iac2p 0 x2p dc 0 ac 0
+iac2n 0 x2n dc 0 ac 0
+
+.control
+set num_threads=1
+* A shunt on every node keeps the floating bank nodes of off switches defined.
+option rshunt=1e12
+op
+let node1 = v(x1p)
+let node2 = v(x2p)
+echo "int1_node_v = $&node1"
+echo "int2_node_v = $&node2"
+* The input resistors leak int1's node, so take two frequencies and keep
+* the capacitive part: 1/|H|^2 = (w^2 C^2 + g^2)/gm^2 is linear in w^2.
+{gain_lines("a1", "vam_p", "vam_n", low, high)}alter @iac1p[acmag] = 0
+alter @iac1n[acmag] = 0
+alter @iac2p[acmag] = 0.5
+alter @iac2n[acmag] = 0.5
+alter @iac2n[acphase] = 180
+{gain_lines("a2", "vac_p", "vac_n", low, high)}.endc
+.end
+"""
 
 
-# Gear with reltol 1e-4: at 1e-3 most whole-circuit runs stopped
-# with "timestep too small" while the comparator's hold latch flipped.
-# This line overrides the reltol 1e-3 of [spice] options, which the block
-# decks keep.
-OPTIONS = "option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12"
-WATCHED = ["bs_l", "frame_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
+def printed_value(text, name):
+    # the value of a "name = value" line of an ngspice log
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                return float(parts[1].split()[0].rstrip(","))
+            except (IndexError, ValueError) as error:
+                raise BenchError(f"{name} is printed as {parts[1].strip()!r}") from error
+    raise BenchError(f"{name} not printed")
+
+
+# Whole-circuit transient options. This line overrides the [spice] options,
+# which the block decks keep.
+OPTIONS = "option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 klu"
+# ngspice forces trtol to 1 with XSPICE devices, and xtrtol sets it back.
+XTRTOL = 7
+MAX_STEP = 10e-9
+WATCHED = ["bs_l", "strobe_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 
 def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0):
@@ -273,15 +397,28 @@ def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set xtrtol={XTRTOL}
 {OPTIONS}
 save {saves}
-tran 0.1n {stop:.9g} 0 2n
+tran 0.1n {stop:.9g} 0 {MAX_STEP:g}
+rusage all
 let idda = -i(vdda)
 let iddd = -i(vddd)
 wrdata {output} {' '.join(WATCHED)} idda iddd
 .endc
 .end
 """
+
+
+def transient_cost(log):
+    # time points and Newton iterations of the transient from rusage all
+    figures = {}
+    for name, label in (("points", "Transient timepoints"), ("iterations", "Transient iterations")):
+        match = re.search(rf"^{label}\s*=\s*(\d+)", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"rusage printed no '{label}'")
+        figures[name] = int(match.group(1))
+    return figures
 
 
 def calibration_result(table, vddd):

@@ -9,12 +9,17 @@ import numpy as np
 POINTS = 2 ** 16
 SAMPLE_RATE = 12.8e6
 BAND = 50e3
-DC_BINS = 3
 HARMONICS = range(2, 6)
 
-# Take three bins either side of a tone. Hann's main lobe covers two, and the
-# third keeps the tail of a tone that falls between bins out of the noise.
-TONE_HALF_WIDTH = 3
+# A Kaiser window with beta 20 keeps a tone's leakage 150 dB down beyond
+# 6.5 bins, whether or not the tone sits on a bin, while a modulator's floor
+# is about 90 dB down. Hann leaks -50 dB at 4 bins from a tone between bins.
+KAISER_BETA = 20.0
+
+# Take eight bins either side of a tone and at DC, one more than the window's
+# main lobe.
+TONE_HALF_WIDTH = 8
+DC_BINS = TONE_HALF_WIDTH
 
 
 class Figures(NamedTuple):
@@ -41,10 +46,14 @@ def read_bitstream(path, points=POINTS):
     return np.array(bits, dtype=np.uint8)
 
 
+def window(points):
+    """Periodic Kaiser window."""
+    return np.kaiser(points + 1, KAISER_BETA)[:-1]
+
+
 def power_spectrum(samples):
-    """One-sided power of the Hann-windowed record, per FFT bin."""
-    window = np.hanning(len(samples) + 1)[:-1]
-    return np.abs(np.fft.rfft(samples * window)) ** 2
+    """One-sided power of the windowed record, per FFT bin."""
+    return np.abs(np.fft.rfft(samples * window(len(samples)))) ** 2
 
 
 def tone_bins(center, last_bin):
@@ -94,10 +103,17 @@ def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
         if harmonic_bin <= band_bin:
             harmonic |= tone_bins(harmonic_bin, band_bin)
     harmonic -= signal | set(range(DC_BINS))
-    harmonic_power = power[sorted(harmonic)].sum() if harmonic else 0.0
+    if not harmonic:
+        raise ValueError(f"no harmonic of the tone at {center * sample_rate / points:.1f} Hz "
+                         f"falls in the band, so THD is undefined")
+    harmonic_power = power[sorted(harmonic)].sum()
+    if noise_power <= 0.0 or harmonic_power <= 0.0:
+        raise ValueError("noise or harmonic power is zero")
 
-    sndr_db = 10.0 * math.log10(signal_power / noise_power) if noise_power > 0.0 else math.inf
-    thd_db = 10.0 * math.log10(harmonic_power / signal_power) if harmonic_power > 0.0 else -math.inf
+    sndr_db = 10.0 * math.log10(signal_power / noise_power)
+    thd_db = 10.0 * math.log10(harmonic_power / signal_power)
+    if not (math.isfinite(sndr_db) and math.isfinite(thd_db)):
+        raise ValueError(f"SNDR {sndr_db} dB or THD {thd_db} dBc is not finite")
     return Figures(sndr_db, thd_db, center * sample_rate / points)
 
 

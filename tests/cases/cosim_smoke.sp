@@ -33,12 +33,12 @@ abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_
 alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 + [strobe dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump
 + int1_rst int2_rst steer_straight steer_swap steer_dump in_en
-+ code4 code3 code2 code1 code0 half bs frame cal_done] okesigma
-.model okesigma d_cosim simulation="ivlng" sim_args=["build/rtl/okesigma_cosim.vvp"] delay=1e-12
++ code4 code3 code2 code1 code0 half bs frame cal_done cmp_eq ref_pre] okesigma
+.model okesigma d_cosim simulation="ivlng" sim_args=["build/rtl/okesigma_cosim.vvp"] delay=0.3e-9
 
 * Outputs back to analog
-abridge_out [strobe dac1_up frame cal_done code4 code3 code2 code1 code0]
-+ [strobe_a dac1_up_a frame_a cal_done_a code4_a code3_a code2_a code1_a code0_a] to_analog
+abridge_out [strobe dac1_up frame cal_done code4 code3 code2 code1 code0 cmp_eq ref_pre]
++ [strobe_a dac1_up_a frame_a cal_done_a code4_a code3_a code2_a code1_a code0_a cmp_eq_a ref_pre_a] to_analog
 
 * Kit buffers with a small load
 xbuf_strobe strobe_b strobe_a vddd 0 sg13g2_buf_2
@@ -53,6 +53,7 @@ cload_cal_done cal_done_b 0 10f
 .control
 set num_threads=1
 save v(clk_a) v(strobe_b) v(dac1_up_b) v(frame_b) v(cal_done_b) v(code4_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a)
++ v(cmp_eq_a) v(ref_pre_a)
 tran 20p 4u 0 50p
 
 * Preset every result, so a failed measure shows as -1
@@ -65,6 +66,10 @@ let up_rise = -1
 let up_fall = -1
 let up_before = -1
 let code_bits = -1
+let eq_rise = -1
+let eq_fall = -1
+let pre_fall = -1
+let pre_after = -1
 
 meas tran strobe_rise_a when v(strobe_b)=0.6 rise=20
 meas tran strobe_rise_b when v(strobe_b)=0.6 rise=21
@@ -74,6 +79,10 @@ meas tran cal_done_rise when v(cal_done_b)=0.6 rise=1
 meas tran up_rise when v(dac1_up_b)=0.6 rise=1
 meas tran up_fall when v(dac1_up_b)=0.6 fall=1
 meas tran up_before max v(dac1_up_b) from=0 to=2.6u
+meas tran eq_rise when v(cmp_eq_a)=0.6 rise=20
+meas tran eq_fall when v(cmp_eq_a)=0.6 fall=20
+meas tran pre_fall when v(ref_pre_a)=0.6 fall=1
+meas tran pre_after max v(ref_pre_a) from=150n to=4u
 meas tran c4 find v(code4_a) at=3.9u
 meas tran c3 find v(code3_a) at=3.9u
 meas tran c2 find v(code2_a) at=3.9u
@@ -92,6 +101,10 @@ let dac1_up_width_ns = (up_fall - up_rise) * 1e9
 let dac1_up_after_cal_done_ns = (up_rise - cal_done_rise) * 1e9
 let frame_rise_ns = frame_rise * 1e9
 let cal_done_rise_ns = cal_done_rise * 1e9
+let eq_phase = eq_rise - strobe_rise_a - t * floor((eq_rise - strobe_rise_a) / t)
+let cmp_eq_phase_ns = eq_phase * 1e9
+let cmp_eq_width_ns = (eq_fall - eq_rise) * 1e9
+let ref_pre_fall_ns = pre_fall * 1e9
 
 echo "strobe_period_ns = $&strobe_period_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
@@ -103,6 +116,10 @@ echo "dac1_up_phase_ns = $&dac1_up_phase_ns"
 echo "dac1_up_width_ns = $&dac1_up_width_ns"
 echo "dac1_up_after_cal_done_ns = $&dac1_up_after_cal_done_ns"
 echo "code = $&code_bits"
+echo "cmp_eq_phase_ns = $&cmp_eq_phase_ns"
+echo "cmp_eq_width_ns = $&cmp_eq_width_ns"
+echo "ref_pre_fall_ns = $&ref_pre_fall_ns"
+echo "ref_pre_max_after_release_v = $&pre_after"
 .endc
 
 .end
