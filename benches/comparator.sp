@@ -24,9 +24,13 @@ Xls_eq vdda vddd 0 eq_logic eq eq_n level_shifter
 xbias vdda 0 vbp vbpc vbn vbnc icmp bias
 xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc int2_rst int2
 xbank2 x2p x2n code_lo code_lo code_lo code_lo code_hi code_lo 0 capbank2
-Vrst2 int2_rst 0 0
+Vrst2 int2_rst 0 {vdd}
 Vcode_lo code_lo 0 0
 Vcode_hi code_hi 0 {vdd}
+* a start near the bias cell's operating point: from a cold start, gmin and
+* source stepping fail on the bias cell's start-up loop
+.nodeset v(xbias.pc)={vdd-1.3} v(vbp)={vdd-1.3} v(vbpc)={vdd-1.95} v(vbn)=1.08 v(vbnc)=1.22
++ v(icmp)=0.92 v(x2p)=0.82 v(x2n)=0.82 v(inp)=1.08 v(inn)=1.08
 
 * int2's output swing as Norton sources on its outputs, ramped while the DAC pulse is on
 * (T/4 to 3T/4 of the period before each decision)

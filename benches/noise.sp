@@ -96,17 +96,16 @@ setplot noise1
 let top = noise1.frequency[length(noise1.frequency) - 1]
 echo "front_top_hz = $&top"
 setplot noise2
-let front = inoise_total
-let front_uv = front*1e6
-echo "front_uvrms = $&front_uv"
 print all
+let front_uv = inoise_total*1e6
+echo "front_uvrms = $&front_uv"
 
 * reference term from the DAC1 cells' own currents, less their own devices,
 * as a fraction of the cell current times FS (1.0 V)
 noise v(cell_sum) vref_src dec 20 0.99763 50k 1
 setplot noise4
-let common = onoise_total
 print all
+let common = onoise_total
 noise v(cell_diff) vref_src dec 20 0.99763 50k 1
 setplot noise6
 let own = onoise_total
@@ -116,7 +115,15 @@ let own_uv = own/op1.cell*1.0*1e6
 echo "cell_own_uvrms = $&own_uv"
 echo "ref_uvrms = $&ref_uv"
 
+* Print the figure only from a live front end: a dead bias or reference
+* makes less noise, which must not read as a pass.
 let total_uv = sqrt(noise2.front_uv^2 + ref_uv^2)
-echo "vin_uvrms = $&total_uv"
+let node_ok = (op1.node gt 0.5) & (op1.node lt 1.2)
+let cell_ok = (op1.cell_ua gt 19) & (op1.cell_ua lt 30)
+if node_ok & cell_ok
+  echo "vin_uvrms = $&total_uv"
+else
+  echo "noise: front end not at its operating point, no figure"
+end
 .endc
 .end

@@ -5,13 +5,20 @@
 
 * supplies and reference
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 {vddd}
 vref_src vref_pad 0 1.2
 rref_src vref_pad vref 1k
 cpin_vref vref 0 1p
 
+* precharge released at the end of the ramp, through a kit buffer and the level shifter
+vpre pre_source 0 pwl(0 {vddd} {ramp} {vddd} {ramp+0.2n} 0)
+rpre pre_source pre_logic_in 100
+xbuf_pre pre_logic pre_logic_in vddd 0 sg13g2_buf_2
+xls_pre vdda vddd 0 pre_logic pre pre_n level_shifter
+
 * blocks
 xbias vdda 0 vbp vbpc vbn vbnc icmp bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr ref
+xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr pre pre_n ref
 xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
 * loads standing for the integrator nodes and the comparator bias
@@ -33,35 +40,55 @@ let n = length(time)
 let ramp_end = time[n-1] - 20u
 let ib_end = ibias[n-1]
 let iu_end = iunit[n-1]
-echo "bias_final_ua = $&ib_end"
+
+* errors of both currents against their final values, and of vr against vref
+* The vr term is absolute, so a dead bias or reference reads as a large error
+* although its currents sit still at zero or at the precharge level.
 let ib_err = abs(ibias/ib_end - 1)
 let iu_err = abs(iunit/iu_end - 1)
+let vr_err = abs(v(vr)/v(vref) - 1)
 let err = ib_err
 let k = 0
+let last = -1
 while k < n
   if iu_err[k] > err[k]
     let err[k] = iu_err[k]
   end
+  if vr_err[k] > err[k]
+    let err[k] = vr_err[k]
+  end
+  if err[k] > 0.01
+    let last = k
+  end
   let k = k + 1
 end
-meas tran t_last when err=0.01 fall=last
-let settle = t_last - ramp_end
+
+* time from the ramp end to the last sample outside 1%
+let settle = 0
+if last >= 0
+  let settle = time[last] - ramp_end
+end
 if settle < 0
   let settle = 0
 end
 let settle_us = settle*1e6
-* a bias that never started has not settled within the whole window
-if ib_end < 2.5u
-  echo "bias did not start"
-  let settle_us = 20
+
+* error at the end of the 32-period wait
+let t_wait = ramp_end + 2.5u
+let k = 0
+while time[k] < t_wait
+  let k = k + 1
 end
+let share = (t_wait - time[k-1])/(time[k] - time[k-1])
+let wait_err = err[k-1] + share*(err[k] - err[k-1])
+let wait_error_pct = wait_err*100
+
 let bias_ua = ib_end*1e6
 let unit_ua = iu_end*1e6
-let t_wait = ramp_end + 2.5u
-meas tran wait_err find err at=$&t_wait
-let wait_error_pct = wait_err*100
+let vr_end = v(vr)[n-1]
 echo "bias_ua = $&bias_ua"
 echo "unit_ua = $&unit_ua"
+echo "ref_vr_v = $&vr_end"
 echo "wait_error_pct = $&wait_error_pct"
 echo "settle_us = $&settle_us"
 .endc

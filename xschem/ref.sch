@@ -25,13 +25,13 @@ C {lab_pin.sym} 420 -200 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {reference input} 430 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M4 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {SINK4} 230 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {SINK5} 430 140 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=68u l=68u m=1 model=cap_cmim 
 C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {CCOMP} 630 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=R2 w=1e-6 l=2e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=R2 w=1e-6 l=28e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 600 -480 0 0 {name=l90 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 -420 0 0 {name=l91 sig_type=std_logic lab=cz}
 T {RZTEXT} 630 -440 0 0 0.2 0.2 {}
@@ -102,6 +102,19 @@ C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=R1 w=2e-6 l=381e-6 m=1 model=rppd body
 C {lab_pin.sym} 1000 220 0 0 {name=l59 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1000 280 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {Rref 49.4 kOhm, Rin scaled by 1.2 and the 2.9% leak} 1030 290 0 0 0.2 0.2 {}
+T {Sink gate} 0 200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=M19 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 220 0 1 {name=l130 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 280 0 1 {name=l132 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 120 250 0 1 {name=l133 sig_type=std_logic lab=vdda}
+T {NBSRC} 130 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l134 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 380 250 0 0 {name=l135 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 280 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 250 0 1 {name=l137 sig_type=std_logic lab=vss}
+T {NBDIODE} 430 290 0 0 0.2 0.2 {}
 T {Output isolation and gp precharge} 1400 -400 0 0 0.4 0.4 {}
 T {While pre is high the OTA output is open and the 32-unit branch is diode-connected into Rref, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -118,14 +131,25 @@ T {ISOTEXT} 1530 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M17 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l110 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1480 0 0 0 {name=l111 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1520 30 0 1 {name=l112 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1520 30 0 1 {name=l112 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1520 0 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M18 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l114 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1720 -30 0 1 {name=l114 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1680 0 0 0 {name=l115 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 1720 30 0 1 {name=l116 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1720 0 0 1 {name=l117 sig_type=std_logic lab=vdda}
 T {PRETEXT} 1530 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l122 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1480 200 0 0 {name=l123 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1520 230 0 1 {name=l124 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1520 200 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=l126 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1680 200 0 0 {name=l127 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 1720 230 0 1 {name=l128 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1720 200 0 1 {name=l129 sig_type=std_logic lab=vdda}
+T {BYPASSTEXT} 1530 250 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.4 0.4 {}
 C {capa.sym} 100 500 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 100 470 0 0 {name=l61 sig_type=std_logic lab=tail}
@@ -166,6 +190,9 @@ C {lab_pin.sym} 1200 530 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {capa.sym} 1300 500 0 0 {name=Cw13 value=10f}
 C {lab_pin.sym} 1300 470 0 0 {name=l120 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1300 530 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 500 0 0 {name=Cw14 value=10f}
+C {lab_pin.sym} 1400 470 0 0 {name=l138 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1400 530 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=vref}
