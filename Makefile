@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff check clean plots
+.PHONY: all netlists rtl test signoff check clean plots crossings
 
 all: netlists rtl
 
@@ -39,6 +39,14 @@ signoff: all
 	done; exit $$status
 
 check: test signoff
+
+# each block's shortest bench and one calibration with its gain at the
+# crossings of the specification's ranges; outside CI, results in doc/crossings.md
+CROSSINGS := ff_hot_low,ss_fast_passives,ff_slow_passives,fast_passives_cold,slow_passives_hot
+CROSSING_BENCHES := comparator skew ref_loop startup noise calibration
+crossings: all
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Modulator bench on transistors
 
+import argparse
 import os
 import pathlib
 import re
@@ -19,15 +20,30 @@ DESIGN_GAIN = 1 / 8
 LIBERTY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
-def deck(settings):
+def deck(settings, calibration_only=False):
     period = bench.PERIOD
     start_pos = bench.RAMP + 140 * period
     start_neg = start_pos + (SETTLE + WINDOW) * period
+    if calibration_only:
+        stop = start_pos + 2 * period
+        return bench.transient_deck(settings, "okesigma calibration", [], stop, "modulator.txt"), \
+            start_pos, start_neg, stop
     stop = start_neg + (SETTLE + WINDOW + 2) * period
     steps = [(start_pos, LEVEL * FULL_SCALE), (start_neg, -LEVEL * FULL_SCALE)]
     text = bench.transient_deck(settings, "okesigma modulator: calibration, then +0.5 and -0.5 FS",
                                 steps, stop, "modulator.txt")
     return text, start_pos, start_neg, stop
+
+
+def gain_figures(settings, folder, code):
+    # small-signal gain at the found code, half-LSB element on
+    log = bench.run(bench.gain_deck(settings, code), folder, "gain_ac")
+    gain1 = bench.printed_value(log, "a1")
+    gain2 = bench.printed_value(log, "a2")
+    print(f"modulator: A1 = {gain1:.5f}, A2 = {gain2:.5f} at code {code}", flush=True)
+    return {"int1_gain": gain1, "int2_gain": gain2,
+            "int1_error_pct": (gain1 / DESIGN_GAIN - 1) * 100,
+            "int2_error_pct": (gain2 / DESIGN_GAIN - 1) * 100}
 
 
 def logic_power(folder):
@@ -63,13 +79,17 @@ exit
 
 
 def main():
+    parser = argparse.ArgumentParser(description="calibration, DC windows, gain and power on transistors")
+    parser.add_argument("--calibration-only", action="store_true",
+                        help="stop after calibration and give its code and gain")
+    arguments = parser.parse_args()
     settings = bench.environment()
     vddd = float(settings["SIGNOFF_VDDD"])
     vdd = float(settings["SIGNOFF_VDD"])
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
 
     # calibrate, then convert +0.5 and -0.5 FS
-    text, start_pos, start_neg, stop = deck(settings)
+    text, start_pos, start_neg, stop = deck(settings, arguments.calibration_only)
     log = bench.run(text, folder, "modulator")
     cost = bench.transient_cost(log)
     periods = stop / bench.PERIOD
@@ -80,6 +100,9 @@ def main():
     table = bench.read_table(folder / "modulator.txt", bench.WATCHED + ["idda", "iddd"])
     cal_periods, code = bench.calibration_result(table, vddd)
     print(f"modulator: calibration done after {cal_periods:.2f} periods, code {code}", flush=True)
+    if arguments.calibration_only:
+        bench.report({"cal_periods": cal_periods, "code": code, **gain_figures(settings, folder, code)})
+        return
 
     # bitstream mean in each window
     errors = {}
@@ -98,18 +121,10 @@ def main():
     print(f"modulator: vdda {idda * 1e6:.1f} uA, vddd cells {iddd * 1e6:.1f} uA, "
           f"logic estimate {logic * 1e3:.4f} mW", flush=True)
 
-    # small-signal gain at the found code, half-LSB element on
-    gain_log = bench.run(bench.gain_deck(settings, code), folder, "gain_ac")
-    gain1 = bench.printed_value(gain_log, "a1")
-    gain2 = bench.printed_value(gain_log, "a2")
-    print(f"modulator: A1 = {gain1:.5f}, A2 = {gain2:.5f} at code {code}", flush=True)
-
     bench.report({"cal_periods": cal_periods, "code": code,
                   "error_pos_fs": errors["pos"], "error_neg_fs": errors["neg"],
                   "track_error_fs": bench.track_error(errors["pos"], errors["neg"]),
-                  "int1_gain": gain1, "int2_gain": gain2,
-                  "int1_error_pct": (gain1 / DESIGN_GAIN - 1) * 100,
-                  "int2_error_pct": (gain2 / DESIGN_GAIN - 1) * 100,
+                  **gain_figures(settings, folder, code),
                   "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": analog_mw,
                   "cells_mw": cells_mw, "logic_estimate_mw": logic * 1e3,
                   "total_mw": analog_mw + cells_mw + logic * 1e3,
