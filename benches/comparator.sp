@@ -19,18 +19,18 @@ Req eq_source eq_logic_in 100
 Xbuf_eq eq_logic eq_logic_in vddd 0 sg13g2_buf_2
 Xls_eq vdda vddd 0 eq_logic eq eq_n level_shifter
 
-* the comparator's load is int2 itself: its devices, its bank at code 16 and
-* a real bias cell, whose icmp feeds the comparator's ibn
-xbias vdda 0 vbp vbpc vbn vbnc icmp bias
-xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc int2_rst int2
-xbank2 x2p x2n code_lo code_lo code_lo code_lo code_hi code_lo 0 capbank2
+* the comparator's load is int2 itself: its devices, its bank and a real bias
+* cell, whose icmp feeds the comparator's ibn. int2's outputs cross into the
+* comparator as in the core. int2 is held in reset: open loop, its own offset
+* would otherwise integrate into a differential output current of about
+* 60 nA at ss_cold, which the loop removes in the modulator. Every bank switch
+* is on, so no bank node floats in the operating point (the bank hangs on
+* x2p and x2n, not on the outputs, so its code does not change the load).
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
+xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc_int int2_rst int2
+xbank2 x2p x2n code_hi code_hi code_hi code_hi code_hi code_hi 0 capbank2
 Vrst2 int2_rst 0 {vdd}
-Vcode_lo code_lo 0 0
 Vcode_hi code_hi 0 {vdd}
-* a start near the bias cell's operating point: from a cold start, gmin and
-* source stepping fail on the bias cell's start-up loop
-.nodeset v(xbias.pc)={vdd-1.3} v(vbp)={vdd-1.3} v(vbpc)={vdd-1.95} v(vbn)=1.08 v(vbnc)=1.22
-+ v(icmp)=0.92 v(x2p)=0.82 v(x2n)=0.82 v(inp)=1.08 v(inn)=1.08
 
 * int2's output swing as Norton sources on its outputs, ramped while the DAC pulse is on
 * (T/4 to 3T/4 of the period before each decision)
@@ -78,8 +78,10 @@ Xload out_buffered out vddd 0 sg13g2_buf_1
 set num_threads=1
 save v(vdda) v(vddd) v(strobe) v(eq) v(out) v(inp) v(inn) i(Vcmp_a) i(Vcmp_d)
 echo "comparator: transient over 42 periods"
-* the whole circuit's step limits, at the block options of the configuration
-tran 0.1n 3281.25n 0 2n
+* At the configuration's block options (reltol 1e-3) a 2 ns step limit, as in
+* the whole-circuit benches, moves the delay by up to 4 ns and flips 50 nA
+* decisions; 0.2 ns is within 0.3 ns of 0.1 ns at every corner.
+tran 0.1n 3281.25n 0 0.2n
 rusage all
 
 * expected decisions, then the staircase

@@ -32,7 +32,7 @@ Vhigh high 0 {vdd}
 Vlow low 0 0
 
 * bias, reference and the unit array
-Xbias vdda 0 vbp vbpc vbn vbnc icmp bias
+Xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
 Xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr low high ref
 Xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 Xicmp_load icmp icmp 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
@@ -49,10 +49,10 @@ Ecm cm_s 0 vcm 0 1
 Rinp cm_s inp 100
 Rinn cm_s inn 100
 Xin inp inn x1p x1n high 0 input
-Xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc low vcm vdump int1
+Xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int low vcm vdump int1
 Xbank1 x1p x1n high high high high low high 0 capbank1
 Xsteer o1n o1p x2p x2n vdump high low low 0 int1_steer
-Xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc high int2
+Xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int high int2
 Xbank2 x2p x2n high high high high low high 0 capbank2
 
 .control

@@ -1,7 +1,7 @@
 * startup: bias and DAC unit current after a supply ramp
 
 .param ramp=1u
-.tran 1n {ramp+20u} 0 {ramp/200} uic
+.tran 1n {ramp+20u} 0 {max(ramp/5000, 5n)} uic
 
 * supplies and reference
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
@@ -17,7 +17,7 @@ xbuf_pre pre_logic pre_logic_in vddd 0 sg13g2_buf_2
 xls_pre vdda vddd 0 pre_logic pre pre_n level_shifter
 
 * blocks
-xbias vdda 0 vbp vbpc vbn vbnc icmp bias
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
 xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr pre pre_n ref
 xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
@@ -73,7 +73,7 @@ if settle < 0
 end
 let settle_us = settle*1e6
 
-* error at the end of the 32-period wait
+* errors at the end of the 32-period wait
 let t_wait = ramp_end + 2.5u
 let k = 0
 while time[k] < t_wait
@@ -82,6 +82,9 @@ end
 let share = (t_wait - time[k-1])/(time[k] - time[k-1])
 let wait_err = err[k-1] + share*(err[k] - err[k-1])
 let wait_error_pct = wait_err*100
+let bias_wait_pct = 100*(ib_err[k-1] + share*(ib_err[k] - ib_err[k-1]))
+let unit_wait_pct = 100*(iu_err[k-1] + share*(iu_err[k] - iu_err[k-1]))
+let vr_wait_pct = 100*(vr_err[k-1] + share*(vr_err[k] - vr_err[k-1]))
 
 let bias_ua = ib_end*1e6
 let unit_ua = iu_end*1e6
@@ -89,6 +92,9 @@ let vr_end = v(vr)[n-1]
 echo "bias_ua = $&bias_ua"
 echo "unit_ua = $&unit_ua"
 echo "ref_vr_v = $&vr_end"
+echo "bias_wait_pct = $&bias_wait_pct"
+echo "unit_wait_pct = $&unit_wait_pct"
+echo "vr_wait_pct = $&vr_wait_pct"
 echo "wait_error_pct = $&wait_error_pct"
 echo "settle_us = $&settle_us"
 .endc

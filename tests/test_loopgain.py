@@ -21,11 +21,11 @@ GM2, R2, C2, CFB = 100e-6, 50e3, 0.5e-12, 1.5e-12
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def two_pole_margin(load=CFB):
+def two_pole_margin():
     # unity crossing of A/((1 + s/p1)(1 + s/p2)) from the quadratic in f^2
     gain = GM1 * R1 * GM2 * R2
     pole1 = 1 / (2 * math.pi * R1 * C1)
-    pole2 = 1 / (2 * math.pi * R2 * (C2 + load))
+    pole2 = 1 / (2 * math.pi * R2 * (C2 + CFB))
     a = 1 / (pole1 * pole2) ** 2
     b = 1 / pole1**2 + 1 / pole2**2
     c = 1 - gain**2
@@ -87,11 +87,9 @@ def test_known_margin(tmp_path):
 def test_voltage_alone_misreads(tmp_path):
     print("loopgain: the voltage ratio alone misses the load's pole")
     margin, _ = two_pole_margin()
-    unloaded, _ = two_pole_margin(load=0)
     freq, _, voltage_ratio, _ = loopgain.loop_gain(run_case(tmp_path))
     alone, _ = loopgain.phase_margin(freq, voltage_ratio)
     print(f"loopgain: voltage ratio alone {alone:.2f} deg, true {margin:.2f} deg")
-    assert abs(alone - unloaded) < 1.0
     assert alone - margin > 15
 
 

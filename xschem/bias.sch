@@ -63,7 +63,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l35 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1080 0 0 0 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 0 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M10 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M10 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 -100 0 0 {name=l40 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -70 0 1 {name=l41 sig_type=std_logic lab=vbnc}
@@ -75,14 +75,14 @@ C {lab_pin.sym} 1280 0 0 0 {name=l44 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1320 30 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {Comparator bias} 1500 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=M12 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=M12 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdda}
 T {Distribution} 1900 -260 0 0 0.4 0.4 {}
 T {The core drives only its own small gates, so it starts fast. The heavy PMOS load of the integrators hangs on this 20 uA diode instead.} 1900 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=M13 l=10u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=M13 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units at 20 uA, same Vsg as a unit} 2030 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -130 0 1 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1980 -100 0 0 {name=l101 sig_type=std_logic lab=vbp}
@@ -126,3 +126,28 @@ C {opin.sym} -200 -140 0 0 {name=p4 lab=vbpc}
 C {opin.sym} -200 -120 0 0 {name=p5 lab=vbn}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -200 -80 0 0 {name=p7 lab=icmp}
+T {Integrator output cascode gate} 2300 -260 0 0 0.4 0.4 {}
+T {A replica of the integrators' output branch. The foot q is the unit current in an rppd resistor, so it follows the overdrive of the gm-set mirror devices, and the cascode gate stays that far above one cascode Vgs at every corner.} 2300 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=M15 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit source} 2430 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -130 0 1 {name=l110 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2380 -100 0 0 {name=l111 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2420 -70 0 1 {name=l112 sig_type=std_logic lab=vbnc_int}
+C {lab_pin.sym} 2420 -100 0 1 {name=l113 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output cascode density} 2430 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -30 0 1 {name=l114 sig_type=std_logic lab=vbnc_int}
+C {lab_pin.sym} 2380 0 0 0 {name=l115 sig_type=std_logic lab=vbnc_int}
+C {lab_pin.sym} 2420 30 0 1 {name=l116 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2420 0 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 120 0 0 {name=R2 w=1e-6 l=219e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {foot of the replica} 2430 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 90 0 0 {name=l118 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2400 150 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {capa.sym} 900 320 0 0 {name=Cw9 value=10f}
+C {lab_pin.sym} 900 290 0 0 {name=l120 sig_type=std_logic lab=vbnc_int}
+C {lab_pin.sym} 900 350 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 320 0 0 {name=Cw10 value=5f}
+C {lab_pin.sym} 1000 290 0 0 {name=l122 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1000 350 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {opin.sym} -200 -60 0 0 {name=p8 lab=vbnc_int}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Fixed part} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 w=17.5u l=17.5u m=21 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 100 30 0 0 {name=l2 sig_type=std_logic lab=xn}
 T {21 unit halves, sets the low end of the range} 130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 w=17.5u l=17.5u m=21 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=xp}
 T {anti-parallel twin balances the bottom plate} 330 40 0 0 0.2 0.2 {}

@@ -198,7 +198,7 @@ C {lab_pin.sym} 600 2340 0 0 {name=l114 sig_type=std_logic lab=y_lost}
 C {lab_pin.sym} 640 2370 3 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2340 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {as MH1} 720 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2340 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2340 0 0 {name=MQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 2370 3 0 {name=l117 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1120 2340 0 0 {name=l118 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 1160 2310 1 0 {name=l119 sig_type=std_logic lab=h_up}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1640 2340 0 0 {name=l122 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 1680 2370 3 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 2340 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {} -40 2490 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2600 0 0 {name=MQ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2600 0 0 {name=MQ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2630 3 0 {name=l125 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 80 2600 0 0 {name=l126 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 120 2570 1 0 {name=l127 sig_type=std_logic lab=hn_up}
@@ -308,13 +308,13 @@ C {lab_pin.sym} 640 3650 3 0 {name=ln15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 3620 0 1 {name=ln16 sig_type=std_logic lab=vss}
 T {as MT5} 720 3600 0 0 0.2 0.2 {}
 T {hold latch pull-up cut-offs} -40 3770 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 3880 0 0 {name=MC1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3880 0 0 {name=MC1 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3910 3 0 {name=ln17 sig_type=std_logic lab=hn_up}
 C {lab_pin.sym} 80 3880 0 0 {name=ln18 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 120 3850 1 0 {name=ln19 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 120 3880 0 1 {name=ln20 sig_type=std_logic lab=vddd}
 T {off while x_lost sets, so MH1 meets no pull-up} 200 3860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 3880 0 0 {name=MC2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 3880 0 0 {name=MC2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 3910 3 0 {name=ln21 sig_type=std_logic lab=h_up}
 C {lab_pin.sym} 600 3880 0 0 {name=ln22 sig_type=std_logic lab=y_lost}
 C {lab_pin.sym} 640 3850 1 0 {name=ln23 sig_type=std_logic lab=vddd}
@@ -326,47 +326,3 @@ C {lab_pin.sym} 1180 3910 3 0 {name=ln26 sig_type=std_logic lab=vss}
 C {capa.sym} 1360 3880 0 0 {name=Cw18 m=1 value=1f}
 C {lab_pin.sym} 1360 3850 1 0 {name=ln27 sig_type=std_logic lab=h_up}
 C {lab_pin.sym} 1360 3910 3 0 {name=ln28 sig_type=std_logic lab=vss}
-T {undecided keepers: hold both detectors low until one of them rises} -40 4030 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 4140 0 0 {name=MT7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4110 1 0 {name=ln101 sig_type=std_logic lab=x_lost}
-C {lab_pin.sym} 80 4140 0 0 {name=ln102 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 120 4170 3 0 {name=ln103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 4140 0 1 {name=ln104 sig_type=std_logic lab=vss}
-T {weak, lets go as soon as either detector rises} 200 4120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 4140 0 0 {name=MT8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 4110 1 0 {name=ln105 sig_type=std_logic lab=y_lost}
-C {lab_pin.sym} 600 4140 0 0 {name=ln106 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 640 4170 3 0 {name=ln107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 4140 0 1 {name=ln108 sig_type=std_logic lab=vss}
-T {as MT7} 720 4120 0 0 0.2 0.2 {}
-T {undecided = NOR(x_lost, y_lost)} -40 4290 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 4400 0 0 {name=MU1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4430 3 0 {name=ln109 sig_type=std_logic lab=u_mid}
-C {lab_pin.sym} 80 4400 0 0 {name=ln110 sig_type=std_logic lab=x_lost}
-C {lab_pin.sym} 120 4370 1 0 {name=ln111 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 120 4400 0 1 {name=ln112 sig_type=std_logic lab=vdda}
-T {series pull-up} 200 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 4400 0 0 {name=MU2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 4430 3 0 {name=ln113 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 600 4400 0 0 {name=ln114 sig_type=std_logic lab=y_lost}
-C {lab_pin.sym} 640 4370 1 0 {name=ln115 sig_type=std_logic lab=u_mid}
-C {lab_pin.sym} 640 4400 0 1 {name=ln116 sig_type=std_logic lab=vdda}
-T {series pull-up} 720 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 4400 0 0 {name=MU3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 4370 1 0 {name=ln117 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 1120 4400 0 0 {name=ln118 sig_type=std_logic lab=x_lost}
-C {lab_pin.sym} 1160 4430 3 0 {name=ln119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 4400 0 1 {name=ln120 sig_type=std_logic lab=vss}
-T {pull-down} 1240 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 4400 0 0 {name=MU4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 4370 1 0 {name=ln121 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 1640 4400 0 0 {name=ln122 sig_type=std_logic lab=y_lost}
-C {lab_pin.sym} 1680 4430 3 0 {name=ln123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 4400 0 1 {name=ln124 sig_type=std_logic lab=vss}
-T {pull-down} 1760 4380 0 0 0.2 0.2 {}
-C {capa.sym} 100 4560 0 0 {name=Cw19 m=1 value=2f}
-C {lab_pin.sym} 100 4530 1 0 {name=ln125 sig_type=std_logic lab=undecided}
-C {lab_pin.sym} 100 4590 3 0 {name=ln126 sig_type=std_logic lab=vss}
-C {capa.sym} 280 4560 0 0 {name=Cw20 m=1 value=1f}
-C {lab_pin.sym} 280 4530 1 0 {name=ln127 sig_type=std_logic lab=u_mid}
-C {lab_pin.sym} 280 4590 3 0 {name=ln128 sig_type=std_logic lab=vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {P cells, 0.76 uA units} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M1 l=10u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M1 l=40u w=2.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 1 {name=l1 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 -230 0 1 {name=l3 sig_type=std_logic lab=vdda}
@@ -17,7 +17,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l6 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 120 -130 0 1 {name=l7 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {cascode} 130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=10u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M3 l=40u w=2.5u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l9 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 420 -230 0 1 {name=l11 sig_type=std_logic lab=vdda}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 420 -130 0 1 {name=l15 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 420 -100 0 1 {name=l16 sig_type=std_logic lab=vdda}
 T {cascode} 430 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M5 l=10u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M5 l=40u w=2.5u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l17 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 680 -200 0 0 {name=l18 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 720 -230 0 1 {name=l19 sig_type=std_logic lab=vdda}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l23 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 720 -100 0 1 {name=l24 sig_type=std_logic lab=vdda}
 T {cascode} 730 -60 0 0 0.2 0.2 {}
 T {N reference and cascode gates} 1000 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=M7 l=10u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=M7 l=40u w=2.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=l25 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1080 -200 0 0 {name=l26 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1120 -230 0 1 {name=l27 sig_type=std_logic lab=vdda}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l30 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 1120 -130 0 1 {name=l31 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1120 -100 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {cascode} 1130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M9 l=10u w=3u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M9 l=25u w=5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l33 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1120 130 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1120 20 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {capa.sym} 3000 700 0 0 {name=Cw19 value=10f}
 C {lab_pin.sym} 3000 670 0 0 {name=l204 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 3000 730 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M10 l=10u w=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M10 l=40u w=2.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -170 0 1 {name=l37 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1380 -200 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1420 -230 0 1 {name=l39 sig_type=std_logic lab=vdda}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l42 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 1420 -130 0 1 {name=l43 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1420 -100 0 1 {name=l44 sig_type=std_logic lab=vdda}
 T {cascode} 1430 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1420 130 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1720 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {5 uA from the bias, so gpc never waits for gp; short L keeps vbn light} 1730 140 0 0 0.2 0.2 {}
 T {N cells} 0 200 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=M15 l=10u w=3u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=M15 l=25u w=5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l57 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 80 400 0 0 {name=l58 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 120 430 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 80 300 0 0 {name=l62 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 120 330 0 1 {name=l63 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 120 300 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {cascode} 130 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M17 l=10u w=3u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M17 l=25u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l65 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 420 430 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 380 300 0 0 {name=l70 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 420 330 0 1 {name=l71 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 420 300 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {cascode} 430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=M19 l=10u w=3u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=M19 l=25u w=5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l73 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 680 400 0 0 {name=l74 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 720 430 0 1 {name=l75 sig_type=std_logic lab=vss}

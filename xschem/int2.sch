@@ -29,7 +29,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {matches M1} 730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M5 l=10u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M5 l=20u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 1 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 80 -200 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -230 0 1 {name=l19 sig_type=std_logic lab=vdda}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 80 -120 0 0 {name=l22 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 120 -150 0 1 {name=l23 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 120 -120 0 1 {name=l24 sig_type=std_logic lab=vdda}
 T {cascode, 2 units} 130 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M7 l=10u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M7 l=20u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 680 -200 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -230 0 1 {name=l27 sig_type=std_logic lab=vdda}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1380 20 0 0 {name=l50 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1420 50 0 1 {name=l51 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1420 20 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {cascode} 1430 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=M14 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=M14 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=l53 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1080 -200 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -230 0 1 {name=l55 sig_type=std_logic lab=vdda}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1080 -120 0 0 {name=l58 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1120 -150 0 1 {name=l59 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1120 -120 0 1 {name=l60 sig_type=std_logic lab=vdda}
 T {cascode} 1130 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M16 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M16 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -170 0 1 {name=l61 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1380 -200 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 -230 0 1 {name=l63 sig_type=std_logic lab=vdda}

@@ -28,13 +28,13 @@ C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {SINK4} 230 140 0 0 0.2 0.2 {}
+T {10 uA sink, 400 um2 against 1/f; vdsat 0.32 V under 0.35 V at ss_cold, 0.52 V under 0.59 V at ff_hot, so no more overdrive fits} 230 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {SINK5} 430 140 0 0 0.2 0.2 {}
+T {as M4} 430 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}
@@ -74,13 +74,13 @@ T {1 unit} 430 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 w=68u l=68u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l45 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 600 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {CCOMP} 630 -260 0 0 0.2 0.2 {}
+T {6.9 pF with the unit gates sets the dominant pole. It goes to vss, so in the ramp gp is held low and the precharge diode pulls it up.} 630 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=R2 w=1e-6 l=28e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 600 -480 0 0 {name=l90 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 -420 0 0 {name=l91 sig_type=std_logic lab=cz}
-T {RZTEXT} 630 -440 0 0 0.2 0.2 {}
+T {Rz 7.3 kOhm, zero near 3 MHz against the pole at vr (Rref and the sense gate); 68 to 70 deg at 1.6 to 2.1 MHz crossover} 630 -440 0 0 0.2 0.2 {}
 T {Reference branch} 900 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=10u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=40u w=2.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l47 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 980 -200 0 0 {name=l48 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1020 -230 0 1 {name=l49 sig_type=std_logic lab=vdda}
@@ -108,13 +108,13 @@ C {lab_pin.sym} 120 220 0 1 {name=l130 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 280 0 1 {name=l132 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 120 250 0 1 {name=l133 sig_type=std_logic lab=vdda}
-T {NBSRC} 130 290 0 0 0.2 0.2 {}
+T {5 uA copy of a bias unit} 130 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l134 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 250 0 0 {name=l135 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 280 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {NBDIODE} 430 290 0 0 0.2 0.2 {}
+T {sink gate at the bias core density, so vbn does not carry the 800 um2 of sinks} 430 290 0 0 0.2 0.2 {}
 T {Output isolation and gp precharge} 1400 -400 0 0 0.4 0.4 {}
 T {While pre is high the OTA output is open and the 32-unit branch is diode-connected into Rref, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -127,29 +127,45 @@ C {lab_pin.sym} 1720 -230 0 1 {name=l96 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1680 -200 0 0 {name=l97 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1720 -170 0 1 {name=l98 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 1720 -200 0 1 {name=l99 sig_type=std_logic lab=vdda}
-T {ISOTEXT} 1530 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M17 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {opens the OTA output while pre is high} 1530 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M17 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l110 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1480 0 0 0 {name=l111 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1520 30 0 1 {name=l112 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1520 0 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M18 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M18 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l114 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1680 0 0 0 {name=l115 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 1720 30 0 1 {name=l116 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1720 0 0 1 {name=l117 sig_type=std_logic lab=vdda}
-T {PRETEXT} 1530 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode-connects the reference branch in reset} 1530 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=M21 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l122 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1480 200 0 0 {name=l123 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1520 230 0 1 {name=l124 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1520 230 0 1 {name=l124 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 1520 200 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 1 {name=l126 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 200 0 0 {name=M22 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=l126 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 1680 200 0 0 {name=l127 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 1720 230 0 1 {name=l128 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1720 200 0 1 {name=l129 sig_type=std_logic lab=vdda}
-T {BYPASSTEXT} 1530 250 0 0 0.2 0.2 {}
+T {passes the precharge around the cascode, whose gate gpc is not yet biased in the ramp} 1530 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=M23 l=10u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=l140 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1980 -200 0 0 {name=l141 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2020 -230 0 1 {name=l142 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 -200 0 1 {name=l143 sig_type=std_logic lab=vdda}
+T {64 more units, in reset only, so the diode lands near the unit current while Rp draws about 120 uA at tt} 2030 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 50 0 0 {name=R3 w=2e-6 l=100e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
+C {lab_pin.sym} 2000 20 0 0 {name=l144 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 2000 80 0 0 {name=l145 sig_type=std_logic lab=rb}
+T {Rp 13 kOhm, about gp/(96 x 0.76 uA) at tt} 2030 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=M24 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l146 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1980 200 0 0 {name=l147 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 2020 230 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 200 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {opens the precharge branch in conversion} 2030 240 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.4 0.4 {}
 C {capa.sym} 100 500 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 100 470 0 0 {name=l61 sig_type=std_logic lab=tail}
@@ -193,6 +209,9 @@ C {lab_pin.sym} 1300 530 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {capa.sym} 1400 500 0 0 {name=Cw14 value=10f}
 C {lab_pin.sym} 1400 470 0 0 {name=l138 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1400 530 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 500 0 0 {name=Cw15 value=10f}
+C {lab_pin.sym} 1500 470 0 0 {name=l150 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1500 530 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=vref}
