@@ -1,6 +1,6 @@
 # okesigma build
 
-CELLS := bias ref dac_array dac_switch dac_driver level_shifter input int1 int2 int1_steer capbank1 capbank2 comparator
+CELLS := bias ref dac_array dac_switch dac_driver level_shifter input int1 int2 int1_steer comparator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 export TMPDIR ?= /tmp

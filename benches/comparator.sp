@@ -26,9 +26,9 @@ Xls_eq vdda vddd 0 eq_logic eq eq_n level_shifter
 * 60 nA at ss_cold, which the loop removes in the modulator. Every bank switch
 * is on, so no bank node floats in the operating point (the bank hangs on
 * x2p and x2n, not on the outputs, so its code does not change the load).
-xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
-xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc_int int2_rst int2
-xbank2 x2p x2n code_hi code_hi code_hi code_hi code_hi code_hi 0 capbank2
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
+xint2 vdda 0 x2p x2n inn inp vbp vbpc vbnc_int int2_rst
++ code_hi code_hi code_hi code_hi code_hi code_hi int2
 Vrst2 int2_rst 0 {vdd}
 Vcode_hi code_hi 0 {vdd}
 

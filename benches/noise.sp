@@ -49,15 +49,15 @@ vg_ncu g_nc_up 0 0
 vg_ncd g_nc_dn 0 0
 
 * blocks
-xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr g_pre g_pre_n ref
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
+xref vdda 0 vref gp gpc vbpr vbpc vbn vbnc vr vr g_pre g_pre_n ref
 xdac vdda 0 vbn gp gpc p1c n1c p2 n2 pc nc dac_array
 xin inp inn x1p x1n g_in_en 0 input
-xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int g_int1_rst vcm vdump int1
-xbank1 x1p x1n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank1
+xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int g_int1_rst vcm vdump
++ g_code0 g_code1 g_code2 g_code3 g_code4 g_half int1
 xsteer o1n o1p x2p x2n vdump g_straight g_swap g_dumpc 0 int1_steer
-xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int g_int2_rst int2
-xbank2 x2p x2n g_code0 g_code1 g_code2 g_code3 g_code4 g_half 0 capbank2
+xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int g_int2_rst
++ g_code0 g_code1 g_code2 g_code3 g_code4 g_half int2
 xcmp vdda vddd 0 o2n o2p icmp g_strobe g_eq g_eq_n cmp comparator
 xsw1 vdda 0 p1 n1 x1p x1n vdump g_p1_up g_p1_dn g_p1_dump g_n1_up g_n1_dn g_n1_dump dac_switch
 xsw2 vdda 0 p2 n2 x2p x2n vdump g_p2_up g_p2_dn g_p2_dump g_n2_up g_n2_dn g_n2_dump dac_switch

@@ -14,8 +14,8 @@ xbuf_pre pre_logic pre_logic_in vddd 0 sg13g2_buf_2
 xls_pre vdda vddd 0 pre_logic pre pre_n level_shifter
 
 * blocks
-xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr fb pre pre_n ref
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
+xref vdda 0 vref gp gpc vbpr vbpc vbn vbnc vr fb pre pre_n ref
 xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
 * loads standing for the integrator nodes and the comparator bias

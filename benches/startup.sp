@@ -17,19 +17,27 @@ xbuf_pre pre_logic pre_logic_in vddd 0 sg13g2_buf_2
 xls_pre vdda vddd 0 pre_logic pre pre_n level_shifter
 
 * blocks
-xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
-xref vdda 0 vref gp gpc vbp vbpc vbn vbnc vr vr pre pre_n ref
+xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
+xref vdda 0 vref gp gpc vbpr vbpc vbn vbnc vr vr pre pre_n ref
 xdac vdda 0 vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
-* loads standing for the integrator nodes and the comparator bias
+* DAC nodes held at int1's level, which measures the unit current
 vp1 p1 0 0.78
 vn1 n1 0 0.78
 vp2 p2 0 0.78
 vn2 n2 0 0.78
 vpc pc 0 0.78
 vnc nc 0 0.78
+
+* integrators in reset as in the wait, int1 steered to its dump, bank at code 15
+xint1 vdda 0 x1p x1n vdump vdump vbp vbpc vbnc_int vdda vcm vdump
++ vdda vdda vdda vdda 0 vdda int1
+xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int vdda
++ vdda vdda vdda vdda 0 vdda int2
+
+* comparator idle, its bias current through the ammeter
 vcmp icmp icmp_load 0
-xload icmp_load icmp_load 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
+xcmp vdda vddd 0 o2n o2p icmp_load 0 0 vdda cmp_out comparator
 
 .control
 set num_threads=1

@@ -14,22 +14,22 @@ Vcode3 code3 0 0
 Vcode4 code4 0 0
 
 * bias
-Xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int bias
+Xbias vdda 0 vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
 
 * int1 with its input resistors and bank, common mode from its own replica
 Ecm cm_s 0 vcm 0 1
 Rinp cm_s inp 100
 Rinn cm_s inn 100
 Xin inp inn x1p x1n high 0 input
-Xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int low vcm vdump int1
-Xbank1 x1p x1n code0 code1 code2 code3 code4 high 0 capbank1
+Xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int low vcm vdump
++ code0 code1 code2 code3 code4 high int1
 
 * next stage: steering straight into int2 and its bank, int2 into the comparator
 Xsteer o1n o1p s2p s2n vdump high low low 0 int1_steer
 Vam_p s2p x2p 0
 Vam_n s2n x2n 0
-Xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int low int2
-Xbank2 x2p x2n code0 code1 code2 code3 code4 high 0 capbank2
+Xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int low
++ code0 code1 code2 code3 code4 high int2
 Xcmp vdda vddd 0 o2n o2p icmp low low high cmp comparator
 
 * DC servos: with no loop around them the integrators' offsets would drive

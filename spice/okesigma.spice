@@ -6,22 +6,22 @@
 + cmp_eq ref_pre cmp
 
 * bias and reference
-xbias vdda vss vbp vbpc vbn vbnc icmp vbnc_int bias
-xref vdda vss vref gp gpc vbp vbpc vbn vbnc vr vr ref_pre_a ref_pre_b ref
+xbias vdda vss vbp vbpc vbn vbnc icmp vbnc_int vbpr bias
+xref vdda vss vref gp gpc vbpr vbpc vbn vbnc vr vr ref_pre_a ref_pre_b ref
 xdac vdda vss vbn gp gpc p1 n1 p2 n2 pc nc dac_array
 
-* first integrator and its bank
+* first integrator with its bank
 xin inp inn x1p x1n in_en_a vss input
-xint1 vdda vss x1p x1n o1p o1n vbp vbpc vbnc_int int1_rst_a vcm vdump int1
-xbank1 x1p x1n code0_a code1_a code2_a code3_a code4_a half_a vss capbank1
+xint1 vdda vss x1p x1n o1p o1n vbp vbpc vbnc_int int1_rst_a vcm vdump
++ code0_a code1_a code2_a code3_a code4_a half_a int1
 
 * int1 steering into int2
 * The mirror outputs sink current, so o1n carries the positive sense into x2p.
 xsteer o1n o1p x2p x2n vdump steer_straight_a steer_swap_a steer_dump_a vss int1_steer
 
-* second integrator and its bank
-xint2 vdda vss x2p x2n o2p o2n vbp vbpc vbnc_int int2_rst_a int2
-xbank2 x2p x2n code0_a code1_a code2_a code3_a code4_a half_a vss capbank2
+* second integrator with its bank
+xint2 vdda vss x2p x2n o2p o2n vbp vbpc vbnc_int int2_rst_a
++ code0_a code1_a code2_a code3_a code4_a half_a int2
 
 * comparator, inputs crossed as at the steering
 xcmp vdda vddd vss o2n o2p icmp strobe_a cmp_eq_a cmp_eq_b cmp comparator

@@ -5,36 +5,36 @@ V {}
 S {}
 E {}
 T {Constant-gm core, K = 4} 0 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {unit source, 5 uA at 0.6 V overdrive} 130 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit source, 5.4 uA at 0.59 V overdrive} 130 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l5 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 -100 0 0 {name=l6 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 280 -100 0 0 {name=l6 sig_type=std_logic lab=vbpr}
+C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 320 -100 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {strong inversion, so the loop gain is well above 1 until the operating point} 130 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M3 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.5 V overdrive; short L keeps vbn light, as the core settles in about 3 Rb C} 130 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 80 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {K = 4} 330 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=R1 w=2e-6 l=264e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rb sets gm = 1/Rb at the unit current} 330 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=R1 w=2e-6 l=286e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rb sets gm = 1/Rb (22.6 uS at tt)} 330 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 90 0 0 {name=l17 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 300 150 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {Start-up} 500 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M5 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, well under 1 uA} 630 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M5 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up, 4.3 uA while M6 holds st low; fires the core near 2 V of the ramp} 630 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -70 0 1 {name=l21 sig_type=std_logic lab=st}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {kicks the core PMOS gate down and vbn up} 830 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 1 {name=l27 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 820 -30 0 1 {name=l27 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 780 0 0 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 820 30 0 1 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 0 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -63,9 +63,10 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l35 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1080 0 0 0 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 30 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 0 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M10 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M10 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {core unit on vbpr, so vbnc is up with the core} 1330 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -130 0 1 {name=l39 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1280 -100 0 0 {name=l40 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 -100 0 0 {name=l40 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1320 -70 0 1 {name=l41 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1320 -100 0 1 {name=l42 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M11 l=10u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -81,21 +82,21 @@ C {lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=icmp}
 C {lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdda}
 T {Distribution} 1900 -260 0 0 0.4 0.4 {}
-T {The core drives only its own small gates, so it starts fast. The heavy PMOS load of the integrators hangs on this 20 uA diode instead.} 1900 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=M13 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {4 units at 20 uA, same Vsg as a unit} 2030 -150 0 0 0.2 0.2 {}
+T {The core drives only small gates (vbpr feeds the reference OTA and vbnc), so it settles within the ramp. The integrators' PMOS sources put about 60 pF on vbp, which this 91 uA diode drives with 270 uS.} 1900 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=M13 l=20u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {16 units at 91 uA, same Vsg as a unit} 2030 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -130 0 1 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1980 -100 0 0 {name=l101 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -70 0 1 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -100 0 1 {name=l103 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M14 l=5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {four times the core diode, short L keeps vbn light} 2030 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M14 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {16 times the core diode} 2030 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1980 0 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 30 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {capa.sym} 800 320 0 0 {name=Cw8 value=5f}
-C {lab_pin.sym} 800 290 0 0 {name=l108 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 800 290 0 0 {name=l108 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 800 350 0 0 {name=l109 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 240 0 0 0.4 0.4 {}
 C {capa.sym} 100 320 0 0 {name=Cw1 value=10f}
@@ -151,3 +152,4 @@ C {capa.sym} 1000 320 0 0 {name=Cw10 value=5f}
 C {lab_pin.sym} 1000 290 0 0 {name=l122 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1000 350 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {opin.sym} -200 -60 0 0 {name=p8 lab=vbnc_int}
+C {opin.sym} -200 -40 0 0 {name=p9 lab=vbpr}

@@ -188,6 +188,120 @@ C {lab_pin.sym} 1300 430 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {capa.sym} 1400 400 0 0 {name=Cw14 value=5f}
 C {lab_pin.sym} 1400 370 0 0 {name=l119 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1400 430 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {Capacitor bank} 0 600 0 0 0.5 0.5 {}
+T {Fixed part} 0 700 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 100 970 0 0 {name=lb1 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 100 1030 0 0 {name=lb2 sig_type=std_logic lab=xn}
+T {21 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CB2 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 970 0 0 {name=lb3 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 300 1030 0 0 {name=lb4 sig_type=std_logic lab=xp}
+T {anti-parallel twin balances the bottom plate} 330 1040 0 0 0.2 0.2 {}
+T {Binary bits} 600 700 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=CB3 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=lb5 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 600 1030 0 0 {name=lb6 sig_type=std_logic lab=s0}
+T {bit 0, 1 unit halves each side} 630 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1000 0 0 {name=CB4 w=17.5u l=17.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 700 970 0 0 {name=lb7 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 700 1030 0 0 {name=lb8 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 1150 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 1120 0 1 {name=lb9 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 630 1150 0 0 {name=lb10 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 670 1180 0 1 {name=lb11 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 670 1150 0 1 {name=lb12 sig_type=std_logic lab=vss}
+T {Ron scaled with the bit, about 1 ns RC} 680 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1000 0 0 {name=CB5 w=17.5u l=17.5u m=2 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 970 0 0 {name=lb13 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 900 1030 0 0 {name=lb14 sig_type=std_logic lab=s1}
+T {bit 1, 2 unit halves each side} 930 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=CB6 w=17.5u l=17.5u m=2 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=lb15 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1000 1030 0 0 {name=lb16 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 1150 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 1120 0 1 {name=lb17 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 930 1150 0 0 {name=lb18 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 970 1180 0 1 {name=lb19 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 970 1150 0 1 {name=lb20 sig_type=std_logic lab=vss}
+T {Ron scaled with the bit, about 1 ns RC} 980 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CB7 w=17.5u l=17.5u m=4 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=lb21 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1200 1030 0 0 {name=lb22 sig_type=std_logic lab=s2}
+T {bit 2, 4 unit halves each side} 1230 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1000 0 0 {name=CB8 w=17.5u l=17.5u m=4 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 0 {name=lb23 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1300 1030 0 0 {name=lb24 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 1150 0 0 {name=MB3 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1120 0 1 {name=lb25 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1230 1150 0 0 {name=lb26 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 1270 1180 0 1 {name=lb27 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1270 1150 0 1 {name=lb28 sig_type=std_logic lab=vss}
+T {Ron scaled with the bit, about 1 ns RC} 1280 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CB9 w=17.5u l=17.5u m=8 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 0 {name=lb29 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1500 1030 0 0 {name=lb30 sig_type=std_logic lab=s3}
+T {bit 3, 8 unit halves each side} 1530 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CB10 w=17.5u l=17.5u m=8 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=lb31 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1600 1030 0 0 {name=lb32 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1550 1150 0 0 {name=MB4 l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 1120 0 1 {name=lb33 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1530 1150 0 0 {name=lb34 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 1570 1180 0 1 {name=lb35 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1570 1150 0 1 {name=lb36 sig_type=std_logic lab=vss}
+T {Ron scaled with the bit, about 1 ns RC} 1580 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CB11 w=17.5u l=17.5u m=16 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 0 {name=lb37 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1800 1030 0 0 {name=lb38 sig_type=std_logic lab=s4}
+T {bit 4, 16 unit halves each side} 1830 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1000 0 0 {name=CB12 w=17.5u l=17.5u m=16 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1900 970 0 0 {name=lb39 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1900 1030 0 0 {name=lb40 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 1150 0 0 {name=MB5 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 1120 0 1 {name=lb41 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1830 1150 0 0 {name=lb42 sig_type=std_logic lab=code4}
+C {lab_pin.sym} 1870 1180 0 1 {name=lb43 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1870 1150 0 1 {name=lb44 sig_type=std_logic lab=vss}
+T {Ron scaled with the bit, about 1 ns RC} 1880 1190 0 0 0.2 0.2 {}
+T {Half-LSB element} 2100 700 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1000 0 0 {name=CB13 w=12.37u l=12.37u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 0 {name=lb45 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 2100 1030 0 0 {name=lb46 sig_type=std_logic lab=sh}
+T {on after the search, so the code rounds} 2130 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1000 0 0 {name=CB14 w=12.37u l=12.37u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2200 970 0 0 {name=lb47 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 2200 1030 0 0 {name=lb48 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1150 0 0 {name=MB6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 1120 0 1 {name=lb49 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 2130 1150 0 0 {name=lb50 sig_type=std_logic lab=half}
+C {lab_pin.sym} 2170 1180 0 1 {name=lb51 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2170 1150 0 1 {name=lb52 sig_type=std_logic lab=vss}
+T {half of the bit 0 switch} 2180 1190 0 0 0.2 0.2 {}
+C {capa.sym} 100 1400 0 0 {name=CwB1 value=20f}
+C {lab_pin.sym} 100 1370 0 0 {name=lb53 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 100 1430 0 0 {name=lb54 sig_type=std_logic lab=vss}
+C {capa.sym} 200 1400 0 0 {name=CwB2 value=20f}
+C {lab_pin.sym} 200 1370 0 0 {name=lb55 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 200 1430 0 0 {name=lb56 sig_type=std_logic lab=vss}
+C {capa.sym} 300 1400 0 0 {name=CwB3 value=2f}
+C {lab_pin.sym} 300 1370 0 0 {name=lb57 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 300 1430 0 0 {name=lb58 sig_type=std_logic lab=vss}
+C {capa.sym} 400 1400 0 0 {name=CwB4 value=2f}
+C {lab_pin.sym} 400 1370 0 0 {name=lb59 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 400 1430 0 0 {name=lb60 sig_type=std_logic lab=vss}
+C {capa.sym} 500 1400 0 0 {name=CwB5 value=2f}
+C {lab_pin.sym} 500 1370 0 0 {name=lb61 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 500 1430 0 0 {name=lb62 sig_type=std_logic lab=vss}
+C {capa.sym} 600 1400 0 0 {name=CwB6 value=2f}
+C {lab_pin.sym} 600 1370 0 0 {name=lb63 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 600 1430 0 0 {name=lb64 sig_type=std_logic lab=vss}
+C {capa.sym} 700 1400 0 0 {name=CwB7 value=2f}
+C {lab_pin.sym} 700 1370 0 0 {name=lb65 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 700 1430 0 0 {name=lb66 sig_type=std_logic lab=vss}
+C {capa.sym} 800 1400 0 0 {name=CwB8 value=2f}
+C {lab_pin.sym} 800 1370 0 0 {name=lb67 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 800 1430 0 0 {name=lb68 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=xp}
@@ -200,3 +314,9 @@ C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} -200 -200 0 0 {name=p10 lab=rst}
 C {opin.sym} -200 -180 0 0 {name=p11 lab=vcm}
 C {opin.sym} -200 -160 0 0 {name=p12 lab=vdump}
+C {ipin.sym} -200 -140 0 0 {name=p13 lab=code0}
+C {ipin.sym} -200 -120 0 0 {name=p14 lab=code1}
+C {ipin.sym} -200 -100 0 0 {name=p15 lab=code2}
+C {ipin.sym} -200 -80 0 0 {name=p16 lab=code3}
+C {ipin.sym} -200 -60 0 0 {name=p17 lab=code4}
+C {ipin.sym} -200 -40 0 0 {name=p18 lab=half}

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Folded-cascode OTA} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=10u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 320 -330 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -300 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {2 units, 10 uA tail} 330 -260 0 0 0.2 0.2 {}
+T {two core units on vbpr, 10.8 uA tail} 330 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l5 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=fb}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 1000 220 0 0 {name=l59 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1000 280 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {Rref 49.4 kOhm, Rin scaled by 1.2 and the 2.9% leak} 1030 290 0 0 0.2 0.2 {}
 T {Sink gate} 0 200 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=M19 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=M19 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l130 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 120 280 0 1 {name=l132 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 120 250 0 1 {name=l133 sig_type=std_logic lab=vdda}
-T {5 uA copy of a bias unit} 130 290 0 0 0.2 0.2 {}
+T {core unit on vbpr, 5.4 uA} 130 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l134 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 250 0 0 {name=l135 sig_type=std_logic lab=nb}
@@ -217,7 +217,7 @@ C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -340 0 0 {name=p3 lab=vref}
 C {opin.sym} -200 -320 0 0 {name=p4 lab=gp}
 C {ipin.sym} -200 -300 0 0 {name=p5 lab=gpc}
-C {ipin.sym} -200 -280 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -200 -280 0 0 {name=p6 lab=vbpr}
 C {ipin.sym} -200 -260 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -200 -240 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=vbnc}

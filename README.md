@@ -13,7 +13,7 @@ design value of 1/8 at every corner.
 ```
             Rin 40k          int1                        int2
  inp ----/\/\/--+--x1--[gm1/sC1]-->steer--+--x2--[gm2/sC2]--> comparator --> logic --> bs
- inn ----/\/\/--+   |   capbank1          |   |  capbank2        ^ strobe       |
+ inn ----/\/\/--+   |   with bank         |   |  with bank        ^ strobe      |
                     |                     |   |                  |              |
               DAC1 (32 units)       DAC2 (6) + cal cell (6)      +--------------+
                     ^                     ^                                     |

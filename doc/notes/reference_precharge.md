@@ -1,10 +1,8 @@
 # Reference gate precharge
 
-The unit gate gp carries about 10 pF today and about 41 pF once the units
-meet the noise budget. The bias does not start before the end of the supply
-ramp (at tt it delivers 1.5 uA 0.5 us after a 1 us ramp), and until then
-neither the OTA nor the cascode gate gpc is biased. gp therefore has to be
-set during reset by a path that needs no bias.
+The unit gate gp carries about 41 pF with the units of the noise budget.
+Until the bias is up, neither the OTA nor the cascode gate gpc is biased, so
+gp has to be set during reset by a path that needs no bias.
 
 ## Operation
 
@@ -54,3 +52,12 @@ its 10 uA then needs about 1 us to move 41 pF. startup_wait with the larger
 units needs the bias to start within the ramp and more OTA current.
 
 The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.
+
+## With the faster bias
+
+The table above was made before the integrators loaded the startup bench.
+With that load the OTA waited for vbp, and at ss_cold gp sat 0.1 V from its
+final value (unit current 23% low) until 2 us after the ramp. The OTA tail,
+its sink gate and vbnc now come from the bias core's own PMOS gate (vbpr),
+which settles within the ramp, so the OTA takes over from about 0.5 us after
+it. The figures are in the bias start-up note.
