@@ -7,9 +7,9 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff check clean plots crossings
+.PHONY: all netlists rtl layout test signoff check clean plots crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -18,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# draw int1 with the kit's Magic device generators (about a second)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/int1.gds build/layout/int1_sim.spice
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 < /dev/null
+	@grep '^int1:' build/layout/int1.log
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/int1.log"; exit 1; }
+
+# The benches simulate int1's extraction with its parallel units merged and its
+# shorted dummies dropped, which cuts its 214 MOS devices to 29.
+build/layout/int1_sim.spice: build/layout/int1.gds python/okesigma/merge_netlist.py
+	signoff extract -D int1_netlist= signoff/int1.toml int1
+	$(PYTHON) python/okesigma/merge_netlist.py build/extracted/int1.spice $@
 
 # compile the logic for d_cosim
 rtl: build/rtl/okesigma_cosim.vvp

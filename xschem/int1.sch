@@ -145,49 +145,6 @@ C {lab_pin.sym} 2080 -120 0 0 {name=l90 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2120 -150 0 1 {name=l91 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 2120 -120 0 1 {name=l92 sig_type=std_logic lab=vdda}
 T {cascode} 2130 -80 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 300 0 0 0.4 0.4 {}
-C {capa.sym} 100 400 0 0 {name=Cw1 value=50f}
-C {lab_pin.sym} 100 370 0 0 {name=l93 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 100 430 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {capa.sym} 200 400 0 0 {name=Cw2 value=50f}
-C {lab_pin.sym} 200 370 0 0 {name=l95 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 200 430 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {capa.sym} 300 400 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 300 370 0 0 {name=l97 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 430 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {capa.sym} 400 400 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 400 370 0 0 {name=l99 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 400 430 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {capa.sym} 500 400 0 0 {name=Cw5 value=10f}
-C {lab_pin.sym} 500 370 0 0 {name=l101 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 500 430 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {capa.sym} 600 400 0 0 {name=Cw6 value=10f}
-C {lab_pin.sym} 600 370 0 0 {name=l103 sig_type=std_logic lab=an}
-C {lab_pin.sym} 600 430 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {capa.sym} 700 400 0 0 {name=Cw7 value=10f}
-C {lab_pin.sym} 700 370 0 0 {name=l105 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 700 430 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {capa.sym} 800 400 0 0 {name=Cw8 value=10f}
-C {lab_pin.sym} 800 370 0 0 {name=l107 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 800 430 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {capa.sym} 900 400 0 0 {name=Cw9 value=10f}
-C {lab_pin.sym} 900 370 0 0 {name=l109 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 900 430 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 400 0 0 {name=Cw10 value=10f}
-C {lab_pin.sym} 1000 370 0 0 {name=l111 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1000 430 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 400 0 0 {name=Cw11 value=10f}
-C {lab_pin.sym} 1100 370 0 0 {name=l113 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1100 430 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 400 0 0 {name=Cw12 value=10f}
-C {lab_pin.sym} 1200 370 0 0 {name=l115 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 1200 430 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 400 0 0 {name=Cw13 value=5f}
-C {lab_pin.sym} 1300 370 0 0 {name=l117 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1300 430 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 400 0 0 {name=Cw14 value=5f}
-C {lab_pin.sym} 1400 370 0 0 {name=l119 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 1400 430 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {Capacitor bank} 0 600 0 0 0.5 0.5 {}
 T {Fixed part} 0 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
@@ -278,30 +235,6 @@ C {lab_pin.sym} 2130 1150 0 0 {name=lb50 sig_type=std_logic lab=half}
 C {lab_pin.sym} 2170 1180 0 1 {name=lb51 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2170 1150 0 1 {name=lb52 sig_type=std_logic lab=vss}
 T {half of the bit 0 switch} 2180 1190 0 0 0.2 0.2 {}
-C {capa.sym} 100 1400 0 0 {name=CwB1 value=20f}
-C {lab_pin.sym} 100 1370 0 0 {name=lb53 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 100 1430 0 0 {name=lb54 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1400 0 0 {name=CwB2 value=20f}
-C {lab_pin.sym} 200 1370 0 0 {name=lb55 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 200 1430 0 0 {name=lb56 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1400 0 0 {name=CwB3 value=2f}
-C {lab_pin.sym} 300 1370 0 0 {name=lb57 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 300 1430 0 0 {name=lb58 sig_type=std_logic lab=vss}
-C {capa.sym} 400 1400 0 0 {name=CwB4 value=2f}
-C {lab_pin.sym} 400 1370 0 0 {name=lb59 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 400 1430 0 0 {name=lb60 sig_type=std_logic lab=vss}
-C {capa.sym} 500 1400 0 0 {name=CwB5 value=2f}
-C {lab_pin.sym} 500 1370 0 0 {name=lb61 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 500 1430 0 0 {name=lb62 sig_type=std_logic lab=vss}
-C {capa.sym} 600 1400 0 0 {name=CwB6 value=2f}
-C {lab_pin.sym} 600 1370 0 0 {name=lb63 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 600 1430 0 0 {name=lb64 sig_type=std_logic lab=vss}
-C {capa.sym} 700 1400 0 0 {name=CwB7 value=2f}
-C {lab_pin.sym} 700 1370 0 0 {name=lb65 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 700 1430 0 0 {name=lb66 sig_type=std_logic lab=vss}
-C {capa.sym} 800 1400 0 0 {name=CwB8 value=2f}
-C {lab_pin.sym} 800 1370 0 0 {name=lb67 sig_type=std_logic lab=sh}
-C {lab_pin.sym} 800 1430 0 0 {name=lb68 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=xp}

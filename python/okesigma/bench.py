@@ -384,6 +384,18 @@ MAX_STEP = 10e-9
 WATCHED = ["bs_l", "strobe_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 
+def decision_breakpoints():
+    # Breakpoints 2 ns apart while the comparator decides (2 to 16 ns after the
+    # strobe) cut the time step there and restart the integration at first
+    # order. With steps near 1 ns at the onset of regeneration, Gear at
+    # reltol 1e-3 stopped with "timestep too small" 5 to 8 ns after a strobe.
+    return "\n".join(
+        f"vstep{index} step{index} 0 pulse(0 1 {start}n 2n 2n 2n {PERIOD:.6g})\n"
+        f"rstep{index} step{index} 0 1meg"
+        for index, start in enumerate((2, 10))
+    )
+
+
 def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0):
     # whole circuit with the logic, supplies ramped, input stepped
     saves = " ".join(f"v({name})" for name in WATCHED) + " i(vdda) i(vddd)"
@@ -393,6 +405,7 @@ def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0)
 {input_steps(steps)}
 {core_instance()}
 {logic_block(cal_en=cal_en, code_in=code_in)}
+{decision_breakpoints()}
 .control
 set num_threads=1
 set wr_singlescale
