@@ -1,41 +1,41 @@
 # Modulator transient stops during comparator regeneration
 
-The whole-circuit transient stopped with "timestep too small". Every stop
-fell 5 to 12 ns after the strobe rose, while the comparator latch
-regenerates. Where every node was saved, the comparator's vddd hold latch
-was half-way through its flip: x_lost rising and hold_n pulled from 1.2 V
-towards 0.9 V by MH1, after a slow, nearly metastable decision. ngspice
-named int2's output cascode sources, DAC1's N cell or the vref pin, or no
-node at all. Those nodes hang on the bias lines that the comparator shares,
-so they are where a failed Newton solve shows, not its cause.
+The whole-circuit transient stopped with "timestep too small" 5 to 8 ns
+after a strobe, while the comparator's latch began to regenerate. The first
+cut's comparator had a vddd hold latch set by a ratioed overwrite, and the
+stops fell while that latch was half-flipped. The revised comparator sets
+its hold latch with no ratioed fight (MC1 and MC2 cut the pull-up of the side
+being pulled down), but the stops stayed.
 
-The stops are repeatable. The ff_hot deck of the last sign-off run of
-2026-12-21 stopped at 21.1791 us twice. A replay of the core
-with the logic's outputs as sources and every node voltage of the stopped
-run as its initial condition ran through the same flip from 100 ns, 1 ns
-and 0.3 ns before it, so the stop depends on the time-step history and not
-on one bias point.
+## Where the revised comparator stops
 
-These did not remove the stops:
+At tt (reltol 1e-3, KLU) the deck stopped at 7.5073 us, 7.3 ns after the
+strobe. Every node of the last 2 ns was saved in a rerun of the same deck,
+which stopped at the same time. Nothing moved fast. x and y were at 2.40 and
+2.50 V, falling at under 0.1 V/ns, just where the PMOS cross pair begins to
+conduct. The time step had grown to 0.07, 0.13, 0.27, 0.54 and then 1.08 ns
+through the slow fall, and the next step, taken into the onset of
+regeneration, was cut down to 1.25e-20 s. ngspice named no node at tt
+("cause unrecorded"), and at ss_cold it named cm_s, the bench's input common
+mode, which only shows where a failed Newton solve was noticed.
 
-| Change | Result |
-|---|---|
-| 1 ns in the comparator's bridge | same stop time |
-| 10 kOhm and 50 fF between the decision and its bridge | moved the stops; in the last sign-off run of 2026-12-21, ended after 25 minutes, 4 of 8 runs had stopped, at 20.1 to 47.3 us |
-| trtol 7 for the XSPICE devices (`set xtrtol=7`), reruns of those decks | stops sooner, 5 of 8 runs by 26 us |
-| vntol 1e-6 and abstol 1e-12, reruns | 3 of 5 runs stopped by 24 us, the other two ended at 19 and 32 us |
-| 10 fF on the hold latch nodes, with trtol 7, reruns | 1 of 5 runs stopped, at 7.4 us, the others ended near 9 us |
+## Attempts
 
-Gear integration with reltol 1e-4 ran eight decks of that sign-off run
-(three corners, five mismatch samples) for 172 us of simulated time in all,
-up to 40 us each before they were ended, with no stop, where reltol 1e-3
-had stopped about once every 30 us. The benches' transients now use reltol
-1e-4. The first 3 us of the tt deck took twice as long as at 1e-3 on the
-same loaded machine, and a whole modulator run about 1.4 times the 45
-minutes that the tt run at 1e-3 was heading for before it was ended. In the `.ci/run` of 2026-12-22 all
-eight modulator runs, eight gain runs and the power run went through, each
-modulator run in 64 to 67 minutes with eight runs on the machine's eight
-cores.
+| Attempt | Runs | Result |
+|---|---|---|
+| The measured levers (`set xtrtol=7`, KLU, 10 ns maximum step, no analog frame, 1 kOhm static lines) at reltol 1e-3 | whole decks at tt, ss_cold, ff_hot | stopped at 7.51, 34.31 and 23.99 us |
+| itl4 40 and 100 (Newton iterations a time point) | the tt deck | same stop at 7.5073 us, so the step is not cut for want of iterations |
+| Sparse 1.3 instead of KLU | the tt deck, then whole decks with the revised bias | the tt deck ran past 7.51 us to 12 us, but the whole decks stopped at 7.90 us (tt) and 25.24 us (ff_hot) |
+| trtol 1 (no xtrtol) with KLU | the tt deck to 12 us | no stop, at twice the time points (56,914 against 28,171) |
+| reltol 1e-4 with KLU and the levers | whole decks | tt and ff_hot ran all 730.8 periods (481 and 486 points, 1,577 and 1,564 iterations a period), ss_cold stopped at 40.55 us |
+| Breakpoints 2 ns apart from 2 to 16 ns after each strobe, reltol 1e-3, with and without KLU | whole decks | see below |
 
-The stop times come from sign-off runs of 2026-12-21 and from reruns of
-their decks, all on the schematic netlists.
+The stop depends on the step history, since the same deck with another
+solver or tolerance passes the point and stops elsewhere. What the runs
+agree on is that a large step accepted at the onset of regeneration is
+followed by a step that cannot be completed. The breakpoints restart the
+integration at first order and cap the step while the latch decides.
+
+The runs above are whole-circuit transients on the schematic (int1 as its
+extraction where the breakpoints were tried), made with `signoff sim` on
+2026-12-22, and reruns of their decks by hand.
