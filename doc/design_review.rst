@@ -110,3 +110,131 @@ row. The right-hand column names the row or run that must show each fix.
        After calibration int1 reads +0.71% at tt, +0.89% at ss_cold,
        -0.29% at ff_hot and -0.1% to +1.4% over five samples, so the
        larger post-search capacitor was not added.
+
+Review of the first transistor cut
+----------------------------------
+
+A second reading worked cases through the first transistor cut and its
+benches, and then through the revised plan. Each row below gives the failing
+case, the fix taken and the row or run that shows it. Figures are from the
+schematic at tt, ss_cold and ff_hot unless a row says otherwise, and the
+runs behind them are named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reference loop bench broke the loop with a voltage source at vr,
+       a high-impedance node, and read 62 and 60 degrees where double
+       injection gives 51 and 48.
+     - serious
+     - ref_loop measures by double injection at vr (Middlebrook), and a
+       pytest case runs the same measurement on a linear two-pole loop of
+       known margin. A 7.3 kOhm nulling resistor sits in series with the
+       compensation capacitor.
+     - ``ref_stability``: 71.7 to 73.7 degrees at the three corners.
+   * - The noise bench let the reference copy's noise cancel and counted
+       the reference term as 18.9 uV instead of about 28 uV. The log named
+       no device shares.
+     - serious
+     - The reference term comes from a DAC1 cell's own current, less that
+       cell's devices, and the log prints every device's integrated total.
+     - ``noise``.
+   * - Noise missed 60 uVrms, with flicker from int1's sources, the DAC
+       cells and the OTA sinks.
+     - serious
+     - int1's sources are 3200 um2 and its NMOS mirror devices 3400 um2, the
+       DAC units 100 um2 (P) and 125 um2 (N), the OTA sinks 400 um2.
+     - ``noise``: 51.1 uVrms at tt, 47.4 at ss_cold, 57.2 at ff_hot. The aim
+       of 50 uVrms is missed at tt and ff_hot.
+   * - The comparator bench drove each input from 5 MOhm and 50 fF, while
+       int2 loads it with about 150 fF. With that load 8 decisions were
+       wrong at ff_hot, and two recorded cases had left the sequence.
+     - serious
+     - The bench loads the comparator with int2 itself (devices and bank).
+       Both cases (+20 uA then -1 uA, +50 nA after -1 uA) are back. The
+       input mirror nodes are equalised from T/4 to 3T/4 by the logic's
+       cmp_eq output. The vddd hold latch has no ratioed set.
+     - ``comparator_decisions``: 0 at every corner.
+   * - startup_wait missed, with gp slewing from a 5 uA OTA, and a dead
+       bias read 0.25%.
+     - serious
+     - gp is precharged during reset by 96 diode-connected units into a
+       13 kOhm rppd (about 120 uA). The bench measures the bias current,
+       the unit current and vr, so a dead bias reads as a large error.
+     - ``startup_wait`` and the planted start-up fault (103% at tt).
+   * - Supply currents were averaged over samples, not over time.
+     - serious
+     - Currents are integrated with the trapezoidal rule, with a test on
+       unevenly sampled data of known mean.
+     - ``power``.
+   * - The SNDR script was right only for a tone on an FFT bin, and -inf
+       THD passed.
+     - serious
+     - A Kaiser window (beta 20) with the tone and its harmonics taken over
+       eight bins each side. Non-finite results and a missing harmonic
+       raise an error. Tests cover a 70 dB sine at 51.2 and 51.5 bins, a DC
+       offset, and the mutations named in the finding.
+     - The spectrum tests. sndr and thd wait for the model.
+   * - The skew bench fed the switches from an ideal source into fixed
+       nodes, and its worst figure was 0.01 ns from the limit.
+     - serious
+     - The bench drives the real DAC array into int1's real nodes from the
+       bias and reference, starting from a supply ramp, and runs the 1.08 V
+       logic with 3.6 V analog as well.
+     - ``pulse_skew`` (-0.37 ns worst, ff_hot) and ``pulse_skew_crossing``
+       (-0.10 ns worst).
+   * - One modulator run took over an hour, and CI 90 minutes.
+     - serious
+     - The gain and power figures come from the modulator bench's own
+       transient, which prints its points and Newton iterations per
+       period. The remaining levers are in the simulation time-step note.
+     - The modulator's ``iterations_per_period`` row and the CI time that
+       ``.ci/run`` prints.
+   * - int1's output cascodes and the DAC N cascodes had under their vdsat
+       across them at ff_hot.
+     - minor
+     - vbnc for the integrators comes from a replica of the output branch
+       (the bias's vbnc_int), and the DAC N cascode gate sits higher.
+     - The gain and bitstream rows at ff_hot, and the crossings.
+   * - The bank was off centre (codes 11, 19 and 30).
+     - serious
+     - 4 LSB more fixed capacitance, with the range kept.
+     - ``int1_gain`` at every corner and at the crossings.
+   * - pytest judged the locked logic_bench and logic_reset figures.
+     - minor
+     - They become signoff command benches with the logic bench.
+     - Open, with the logic bench.
+   * - Equalising the comparator input while the strobe is low released it
+       at the decision edge.
+     - serious
+     - Equalise from T/4 to 3T/4 (cmp_eq), so the input settles for T/4
+       before the strobe.
+     - ``comparator_decisions``, and ``int1_gain_mismatch`` and
+       ``int2_gain_mismatch``.
+   * - A unit copy moves the 41 pF gp too slowly in a 1 us ramp.
+     - serious
+     - The 96-unit precharge above, and a bias that settles within the
+       ramp: the integrators' 60 pF of source gates now hang on a 91 uA
+       diode, and the reference OTA takes the bias core's own gate.
+     - ``startup`` and ``startup_wait`` at a 1 us ramp, with int1, int2
+       and the comparator on the bias in the startup bench.
+   * - An NMOS sink sized for ss_cold leaves saturation at ff_hot.
+     - serious
+     - The DAC N units are 5u/25u, sized to the ff_hot headroom.
+     - ``function``, ``bitstream_pos`` and ``bitstream_neg`` at ff_hot,
+       and the crossings.
+   * - The plan gave the codes in the wrong order and asked for a wider
+       bank.
+     - minor
+     - The range is kept and the fixed part grows by about 4 LSB.
+     - ``int1_gain`` at every corner and at the crossings.
+   * - The simulation levers had been measured on 2.5 us windows only.
+     - minor
+     - A lever is adopted only after whole modulator decks at all three
+       corners have run with it.
+     - The simulation time-step note, and the CI time.

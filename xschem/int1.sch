@@ -10,7 +10,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gm 160 uS at 20 uA, 3400 um2 for 1/f} 130 40 0 0 0.2 0.2 {}
+T {gm 171 uS at 22.9 uA, 3400 um2 for 1/f} 130 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=168u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=xn}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 -170 0 1 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 80 -200 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -230 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -200 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {8 units, 40 uA into each node} 130 -160 0 0 0.2 0.2 {}
+T {8 units, 45.6 uA into each node, 0.79 V across against 0.43 V vdsat} 130 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -120 0 0 {name=M6 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 -120 0 0 {name=l22 sig_type=std_logic lab=vbpc}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 120 0 1 {name=l33 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 150 0 0 {name=l34 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 420 180 0 1 {name=l35 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {reset, 0.3 ns against 100 pF} 430 190 0 0 0.2 0.2 {}
+T {reset, 207 Ohm, about 22 ns against the 107 pF between the nodes} 430 190 0 0 0.2 0.2 {}
 T {Outputs} 1000 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M10 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l37 sig_type=std_logic lab=ap}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1120 -10 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 20 0 0 {name=l42 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1120 50 0 1 {name=l43 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1120 20 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {cascode, 0.35 V over M10} 1130 60 0 0 0.2 0.2 {}
+T {cascode, 0.32 V over M10 against 0.23 V vdsat} 1130 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=20u w=170u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=xn}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1120 -170 0 1 {name=l53 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1080 -200 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -230 0 1 {name=l55 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1120 -200 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {4 units, 20 uA cancels the output DC} 1130 -160 0 0 0.2 0.2 {}
+T {4 units, 22.8 uA cancels the output DC} 1130 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -120 0 0 {name=M15 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -90 0 1 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 -120 0 0 {name=l58 sig_type=std_logic lab=vbpc}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1820 70 0 1 {name=l69 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1780 100 0 0 {name=l70 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1820 130 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 100 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {node density at 5 uA} 1830 140 0 0 0.2 0.2 {}
+T {node density at 5.7 uA} 1830 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=M19 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -170 0 1 {name=l73 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1780 -200 0 0 {name=l74 sig_type=std_logic lab=vbp}
@@ -150,7 +150,7 @@ T {Fixed part} 0 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=lb1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 100 1030 0 0 {name=lb2 sig_type=std_logic lab=xn}
-T {21 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
+T {25 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CB2 w=17.5u l=17.5u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=lb3 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 300 1030 0 0 {name=lb4 sig_type=std_logic lab=xp}

@@ -10,7 +10,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {int1 device at a quarter width, gm 40 uS at 5 uA} 130 40 0 0 0.2 0.2 {}
+T {int1 device at a quarter width, gm 42.7 uS at 5.8 uA} 130 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=42u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=xn}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 -170 0 1 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 80 -200 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -230 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -200 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {2 units, 10 uA into each node} 130 -160 0 0 0.2 0.2 {}
+T {2 units, 11.4 uA into each node} 130 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -120 0 0 {name=M6 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 -120 0 0 {name=l22 sig_type=std_logic lab=vbpc}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 120 0 1 {name=l33 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 150 0 0 {name=l34 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 420 180 0 1 {name=l35 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {reset, 0.5 ns against 25 pF} 430 190 0 0 0.2 0.2 {}
+T {reset, 518 Ohm, about 14 ns against the 27 pF between the nodes} 430 190 0 0 0.2 0.2 {}
 T {Outputs} 1000 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M10 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l37 sig_type=std_logic lab=ap}
@@ -152,7 +152,7 @@ T {Fixed part} 0 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=8.73u l=8.73u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=lb1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 100 1030 0 0 {name=lb2 sig_type=std_logic lab=xn}
-T {21 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
+T {25 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CB2 w=8.73u l=8.73u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=lb3 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 300 1030 0 0 {name=lb4 sig_type=std_logic lab=xp}
