@@ -28,13 +28,22 @@ mode, which only shows where a failed Newton solve was noticed.
 | Sparse 1.3 instead of KLU | the tt deck, then whole decks with the revised bias | the tt deck ran past 7.51 us to 12 us, but the whole decks stopped at 7.90 us (tt) and 25.24 us (ff_hot) |
 | trtol 1 (no xtrtol) with KLU | the tt deck to 12 us | no stop, at twice the time points (56,914 against 28,171) |
 | reltol 1e-4 with KLU and the levers | whole decks | tt and ff_hot ran all 730.8 periods (481 and 486 points, 1,577 and 1,564 iterations a period), ss_cold stopped at 40.55 us |
-| Breakpoints 2 ns apart from 2 to 16 ns after each strobe, reltol 1e-3, with and without KLU | whole decks | see below |
+| Breakpoints 2 ns apart from 2 to 16 ns after each strobe, reltol 1e-3, with and without KLU | whole decks, int1 as its extraction | no stop at any corner with either solver: all 730.8 periods, codes 13, 5 and 23, 225 to 238 points and 758 to 803 iterations a period |
 
 The stop depends on the step history, since the same deck with another
 solver or tolerance passes the point and stops elsewhere. What the runs
 agree on is that a large step accepted at the onset of regeneration is
 followed by a step that cannot be completed. The breakpoints restart the
-integration at first order and cap the step while the latch decides.
+integration at first order and cap the step while the latch decides, and
+the benches use them with KLU and the other levers at reltol 1e-3.
+
+The comparator itself was not changed for this. Its decision is slow by
+design (x and y fall for 6 ns on the input mirror currents before the cross
+pair takes over), and a circuit change that made the onset abrupt would also
+change the decision it is meant to make. The 10 kOhm and 50 fF between the
+comparator and its bridge, put in against the first cut's stops, stay in the
+bench, because every whole deck above ran with them and a run without them
+has not been made.
 
 The runs above are whole-circuit transients on the schematic (int1 as its
 extraction where the breakpoints were tried), made with `signoff sim` on

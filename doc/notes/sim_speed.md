@@ -1,14 +1,31 @@
 # Modulator simulation time
 
-The first whole-circuit transient ran at about 5 s a period on one thread
-with other jobs on the machine, which puts a 714-period modulator run near
-an hour. About 60% of the MOS devices were in the 22 logic paths (kit
-buffer and level shifter) rather than in the analog signal path.
+The modulator bench runs about 730 periods (supply ramp, the 32-period
+wait, 138 periods of calibration, then 288 periods at +0.5 FS and 288 at
+-0.5 FS) with every analog block as transistors and the logic in Icarus
+through d_cosim. Its cost is counted in time points and Newton iterations
+per period, from `rusage all`, and the bench prints both.
 
-The level shifter was cut to six devices (one 1.2 V inverter and a
-cross-coupled hv pair whose nodes are the outputs), which took a third off
-the run time in a 4.6 us comparison run. The options are gear integration
-with reltol 1e-3, and loosening them further was kept out because the
-integrators' charge is what the benches measure.
+| Run | Options | Points a period | Iterations a period |
+|---|---|---|---|
+| first cut, from its review | Gear, reltol 1e-4 | about 364 in the wait, 634 in calibration | about 1,300 in the wait, 2,400 in calibration |
+| revised blocks, whole deck at tt and ff_hot | reltol 1e-4 with the levers below and KLU | 481 and 486 | 1,577 and 1,564 |
+| revised blocks and bias, int1 as its extraction, whole decks at tt, ss_cold, ff_hot | reltol 1e-3 with the levers, KLU and the decision breakpoints | 225, 228, 238 | 758, 803, 797 |
 
-The figures here come from ngspice runs of the schematic netlists (no layout, no model) made while the block was designed, not from a sign-off run.
+The last row is the setting in use. Its levers are `set xtrtol=7` (ngspice
+sets trtol to 1 whenever XSPICE devices are present), KLU for the transient
+alone, a 10 ns maximum step, no analog copy of the logic's frame output, and
+the controls that hold still during conversion reaching their level
+shifters through 1 kOhm from the logic instead of through a kit buffer.
+Breakpoints 2 ns apart from 2 to 16 ns after each strobe keep the step small
+while the comparator decides, which is what lets reltol 1e-3 run through
+(time-step note). Each of those three runs took about 43 minutes on one
+thread with seven to nine runs on the 8 cores. The row modulator_iterations
+holds the iterations a period at 880, 1.1 times the worst of them.
+
+The benches simulate int1's extraction with its parallel units merged and
+shorted dummies dropped (python/okesigma/merge_netlist.py), which keeps its
+29 devices instead of the 214 that the drawn units and dummies give. The
+three runs above had the unmerged extraction.
+
+The runs are `signoff sim signoff/okesigma.toml modulator` on 2026-12-22.
