@@ -236,6 +236,17 @@ set y [device_row 256.0 hvpsd vss {xp xn outp ap outn an vcm vdump s0 s1 s2 s3 s
     {rst vbnc vcm vdump code0 code1 code2 code3 code4 half} [in_row $misc]]
 puts "int1: switches drawn"
 
+
+# Draw a common-centroid map row by row, with an end dummy on each side
+proc map_rows {y map units end implant rail tracks gates} {
+    foreach line [lreverse $map] {
+        set specs [list $end]
+        foreach letter $line { lappend specs [dict get $units $letter] }
+        lappend specs $end
+        set y [device_row $y $implant $rail $tracks $gates [in_row $specs]]
+    }
+    return $y
+}
 # Draw the NMOS array: diodes M1 M4 (A D), cross pair M2 M3 (B C), copies M10 M12 (E F)
 set nmos_map {
     {D . E C .}
@@ -257,13 +268,7 @@ set nmos_units [dict create \
     F [list $wide 2 20 17 xn {vss an vss}] \
     . [list $wide 2 20 17 vss {vss vss vss}]]
 set end [list [device sg13_hv_nmos 17 20 1] 1 20 17 vss {vss vss}]
-foreach line [lreverse $nmos_map] {
-    set specs [list $end]
-    foreach letter $line { lappend specs [dict get $nmos_units $letter] }
-    lappend specs $end
-    set units [in_row $specs]
-    set y [device_row $y hvpsd vss {xp xn ap an} {xp xn} $units]
-}
+set y [map_rows $y $nmos_map $nmos_units $end hvpsd vss {xp xn ap an} {xp xn}]
 tap hvpsd vss -0.5 $row_end [expr {$y + 0.6}]
 set well [expr {$y + 3.0}]
 puts "int1: NMOS array drawn"
@@ -302,13 +307,7 @@ set pmos_units [dict create \
     F [list $source 2 20 10 vbp {vdda ep vdda}] \
     . [list $source 2 20 10 vdda {vdda vdda vdda}]]
 set end [list [device sg13_hv_pmos 10 20 1] 1 20 10 vdda {vdda vdda}]
-foreach line [lreverse $pmos_map] {
-    set specs [list $end]
-    foreach letter $line { lappend specs [dict get $pmos_units $letter] }
-    lappend specs $end
-    set units [in_row $specs]
-    set y [device_row $y hvnsd vdda {bp bn cp cn dp ep} {vbp} $units]
-}
+set y [map_rows $y $pmos_map $pmos_units $end hvnsd vdda {bp bn cp cn dp ep} {vbp}]
 tap hvnsd vdda -0.5 $row_end [expr {$y + 0.6}]
 rect nwell -2.0 $well [expr {$row_end + 1.5}] [expr {$y + 2.5}]
 puts "int1: PMOS sources drawn"
