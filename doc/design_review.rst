@@ -136,7 +136,7 @@ runs behind them are named in the design notes.
        pytest case runs the same measurement on a linear two-pole loop of
        known margin. A 7.3 kOhm nulling resistor sits in series with the
        compensation capacitor.
-     - ``ref_stability``: 71.7 to 73.7 degrees at the three corners.
+     - ``ref_stability``: 72.6 to 74.4 degrees at the three corners.
    * - The noise bench let the reference copy's noise cancel and counted
        the reference term as 18.9 uV instead of about 28 uV. The log named
        no device shares.
@@ -166,7 +166,8 @@ runs behind them are named in the design notes.
      - gp is precharged during reset by 96 diode-connected units into a
        13 kOhm rppd (about 120 uA). The bench measures the bias current,
        the unit current and vr, so a dead bias reads as a large error.
-     - ``startup_wait`` and the planted start-up fault (103% at tt).
+     - ``startup_wait`` and the planted start-up fault, which reads 102% at
+       tt.
    * - Supply currents were averaged over samples, not over time.
      - serious
      - Currents are integrated with the trapezoidal rule, with a test on

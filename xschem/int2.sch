@@ -118,6 +118,10 @@ C {lab_pin.sym} 2000 -30 0 0 {name=l302 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 300 0 0 0.4 0.4 {}
 C {capa.sym} 100 400 0 0 {name=Cw1 value=20f}
+C {capa.sym} 1600 400 0 0 {name=Cw15 value=0.49p}
+C {lab_pin.sym} 1600 370 0 0 {name=lx1 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1600 430 0 0 {name=lx2 sig_type=std_logic lab=xn}
+T {between the nodes, where it counts twice: a quarter of what int1's extraction adds (A1 falls 5.0% at code 0), so both integrators keep the same untrimmed share of C} 1630 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 370 0 0 {name=l69 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 100 430 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {capa.sym} 200 400 0 0 {name=Cw2 value=20f}

@@ -385,14 +385,15 @@ WATCHED = ["bs_l", "strobe_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(
 
 
 def decision_breakpoints():
-    # Breakpoints 2 ns apart while the comparator decides (2 to 16 ns after the
+    # Breakpoints 1 ns apart while the comparator decides (1 to 20 ns after the
     # strobe) cut the time step there and restart the integration at first
     # order. With steps near 1 ns at the onset of regeneration, Gear at
-    # reltol 1e-3 stopped with "timestep too small" 5 to 8 ns after a strobe.
+    # reltol 1e-3 stopped with "timestep too small" 5 to 9 ns after a strobe,
+    # and breakpoints 2 ns apart still let one mismatch sample stop.
     return "\n".join(
-        f"vstep{index} step{index} 0 pulse(0 1 {start}n 2n 2n 2n {PERIOD:.6g})\n"
+        f"vstep{index} step{index} 0 pulse(0 1 {start}n 1n 1n 1n {PERIOD:.6g})\n"
         f"rstep{index} step{index} 0 1meg"
-        for index, start in enumerate((2, 10))
+        for index, start in enumerate((1, 5, 9, 13, 17))
     )
 
 

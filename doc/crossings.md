@@ -1,0 +1,56 @@
+# Crossings
+
+The sign-off corners move process, supply, temperature and passives
+together. The crossings below pull them apart, as the specification's
+ranges allow, and run each block's shortest bench and one calibration with
+its gain there. They are not part of CI; `make crossings` runs them.
+
+| Crossing | Devices | vdda | vddd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | 3.0 V | 1.08 V | 125 C | fast |
+| ss_fast_passives | ss | 3.0 V | 1.08 V | -40 C | fast |
+| ff_slow_passives | ff | 3.6 V | 1.32 V | 125 C | slow |
+| fast_passives_cold | tt | 3.3 V | 1.2 V | -40 C | fast |
+| slow_passives_hot | tt | 3.3 V | 1.2 V | 125 C | slow |
+
+## Results
+
+All runs were made on 2026-12-22 with `signoff sim signoff/crossings/crossings.toml`,
+on the schematic with int1 as its extraction. The block benches ran on the
+tree of the first bias revision with the unmerged extraction of int1, and
+the calibrations on the tree with the merged extraction. Limits are those of
+the rows that the same benches feed at the sign-off corners.
+
+| Bench, figure (limit) | ff_hot_low | ss_fast_passives | ff_slow_passives | fast_passives_cold | slow_passives_hot |
+|---|---|---|---|---|---|
+| comparator, wrong decisions (0) | 0 | 0 | 0 | 0 | 0 |
+| comparator, delay (19.5 ns) | 10.56 | 13.16 | 12.56 | 12.14 | 13.11 |
+| skew, pulse_skew_ns (±0.4) | -0.370 | -0.068 | -0.383 | -0.244 | -0.352 |
+| skew at 3.6 V with 1.08 V logic (±0.4 ns) | -0.101 | not run | not run | not run | not run |
+| ref_loop, phase margin (60 deg) | 74.2 | 72.3 | 74.9 | 72.2 | 75.0 |
+| startup, settle_us after 1 us ramp (10 us) | 1.77 | 1.43 | 1.75 | 1.33 | 1.77 |
+| startup, settle_us after 1 ms ramp (10 us) | 0.36 | 0.24 | 1.62 | 0.55 | 1.15 |
+| startup_wait after 1 us ramp (0.1%) | **0.110** | 0.005 | **0.135** | 0.003 | 0.064 |
+| noise, uVrms (60) | 56.9 | 43.3 | **61.1** | 43.1 | **61.6** |
+| calibration, code (0 to 31) | 22 | 24 | 4 | 24 | 4 |
+| calibration, int1 gain error (±3%) | +0.77% | +0.43% | -0.75% | +0.92% | -0.71% |
+| calibration, int2 gain error (±3%) | +2.42% | +2.18% | +1.41% | +2.65% | +1.50% |
+
+Every calibration ended after 137.96 periods. Four of the skew runs at 3.6 V
+with 1.08 V logic were stopped before they ended, to free the machine for
+CI, so they have no figure.
+
+## Misses
+
+- startup_wait at ff_hot_low and ff_slow_passives. The bias settles, but the
+  reference loop does not. At ff_slow_passives the gp precharge lands with
+  the unit current 11% high, because the precharge current follows gp over
+  its 13 kOhm resistor and gp rises with vdda, while the unit current
+  follows vref over the slower Rref. The OTA then settles the loop with a
+  time constant near 0.4 us (its 0.39 MHz crossover), which leaves 0.13% at
+  the end of the wait. A precharge that follows Rref, or a faster loop,
+  would mend it. It is listed in signoff/pending.
+- noise at ff_slow_passives and slow_passives_hot, both 125 C with slow
+  resistors, 1 to 1.6 uVrms over the limit. It is listed in signoff/pending.
+
+Neither is a row at the sign-off corners, where both are met.
