@@ -75,4 +75,4 @@ plots: build/layout/int1.gds
 	$(PYTHON) doc/plot_spectrum.py doc/ideal_loop_spectrum.png
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/int1.gds doc/int1_layout.png
 	$(PYTHON) doc/plot_modulator.py $(RUN)/modulator.txt doc/modulator_tt.png --vddd 1.2 \
-		--label "whole circuit on the schematic at tt (3.3 V, 1.2 V, 27 C), sign-off run of 2026-12-22"
+		--label "whole circuit at tt (3.3 V, 1.2 V, 27 C), int1 extracted, CI run of 2026-12-22"

@@ -27,8 +27,8 @@ def main():
     # read the bench record
     print(f"plot: reading {arguments.table}", flush=True)
     table = bench.read_table(arguments.table, bench.WATCHED + ["idda"])
-    frames = bench.rising_edges(table["time"], table["frame_l"], arguments.vddd / 2)
-    bits = bench.sample(table["time"], table["bs_l"], frames + 1e-9) > arguments.vddd / 2
+    count = len(bench.falling_edges(table["time"], table["strobe_l"], arguments.vddd / 2)) - 1
+    frames, bits = bench.bits_at_frames(table, arguments.vddd, 0.0, count)
 
     # running mean of the bitstream over 32 periods
     window = 32

@@ -17,8 +17,11 @@ its gain there. They are not part of CI; `make crossings` runs them.
 
 All runs were made on 2026-12-22 with `signoff sim signoff/crossings/crossings.toml`,
 on the schematic with int1 as its extraction. The block benches ran on the
-tree of the first bias revision with the unmerged extraction of int1, and
-the calibrations on the tree with the merged extraction. Limits are those of
+tree of the first bias revision with the unmerged extraction of int1, the
+calibrations and the second skew runs on the tree with the merged
+extraction. The calibrations ran before int2 took its share of int1's
+extracted capacitance (int2 wiring note), so int2's figures here are about
+3.6% higher than they would be now. Limits are those of
 the rows that the same benches feed at the sign-off corners.
 
 | Bench, figure (limit) | ff_hot_low | ss_fast_passives | ff_slow_passives | fast_passives_cold | slow_passives_hot |
@@ -26,7 +29,7 @@ the rows that the same benches feed at the sign-off corners.
 | comparator, wrong decisions (0) | 0 | 0 | 0 | 0 | 0 |
 | comparator, delay (19.5 ns) | 10.56 | 13.16 | 12.56 | 12.14 | 13.11 |
 | skew, pulse_skew_ns (±0.4) | -0.370 | -0.068 | -0.383 | -0.244 | -0.352 |
-| skew at 3.6 V with 1.08 V logic (±0.4 ns) | -0.101 | not run | not run | not run | not run |
+| skew at 3.6 V with 1.08 V logic (±0.4 ns) | -0.101 | +0.010 | -0.123 | -0.029 | -0.056 |
 | ref_loop, phase margin (60 deg) | 74.2 | 72.3 | 74.9 | 72.2 | 75.0 |
 | startup, settle_us after 1 us ramp (10 us) | 1.77 | 1.43 | 1.75 | 1.33 | 1.77 |
 | startup, settle_us after 1 ms ramp (10 us) | 0.36 | 0.24 | 1.62 | 0.55 | 1.15 |
@@ -37,8 +40,9 @@ the rows that the same benches feed at the sign-off corners.
 | calibration, int2 gain error (±3%) | +2.42% | +2.18% | +1.41% | +2.65% | +1.50% |
 
 Every calibration ended after 137.96 periods. Four of the skew runs at 3.6 V
-with 1.08 V logic were stopped before they ended, to free the machine for
-CI, so they have no figure.
+with 1.08 V logic were stopped before they ended in the first run, and were
+run again on their own. The skew at ff_slow_passives, -0.383 ns, is within
+0.02 ns of the limit.
 
 ## Misses
 

@@ -29,13 +29,17 @@ mode, which only shows where a failed Newton solve was noticed.
 | trtol 1 (no xtrtol) with KLU | the tt deck to 12 us | no stop, at twice the time points (56,914 against 28,171) |
 | reltol 1e-4 with KLU and the levers | whole decks | tt and ff_hot ran all 730.8 periods (481 and 486 points, 1,577 and 1,564 iterations a period), ss_cold stopped at 40.55 us |
 | Breakpoints 2 ns apart from 2 to 16 ns after each strobe, reltol 1e-3, with and without KLU | whole decks, int1 as its extraction | no stop at any corner with either solver: all 730.8 periods, codes 13, 5 and 23, 225 to 238 points and 758 to 803 iterations a period |
+| The same in CI (three corners and five mismatch samples, int1's extraction merged) | the CI run of 2026-12-22 on commit fc02981 | seven decks ran through, mismatch sample 2 at tt stopped at 23.60 us, 8.6 ns after a strobe, between two breakpoints |
+| Breakpoints 1 ns apart from 1 to 20 ns, and separately a 0.5 ns maximum step with the 2 ns breakpoints | the stopped sample 2 deck, whole | both ran all 730.8 periods; 274 and 326 points, 877 and 961 iterations a period |
 
 The stop depends on the step history, since the same deck with another
 solver or tolerance passes the point and stops elsewhere. What the runs
 agree on is that a large step accepted at the onset of regeneration is
 followed by a step that cannot be completed. The breakpoints restart the
-integration at first order and cap the step while the latch decides, and
-the benches use them with KLU and the other levers at reltol 1e-3.
+integration at first order and cap the step while the latch decides. The
+benches use them 1 ns apart, from 1 to 20 ns after each strobe, with KLU and
+the other levers at reltol 1e-3, which costs less than a global 0.5 ns
+maximum step.
 
 The comparator itself was not changed for this. Its decision is slow by
 design (x and y fall for 6 ns on the input mirror currents before the cross
