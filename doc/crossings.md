@@ -54,6 +54,22 @@ run again on their own. The skew at ff_slow_passives, -0.383 ns, is within
   time constant near 0.4 us (its 0.39 MHz crossover), which leaves 0.13% at
   the end of the wait. A precharge that follows Rref, or a faster loop,
   would mend it. It is listed in signoff/pending.
+
+  Three attempts with the precharge resistor alone (R3 in the reference,
+  2 um wide) show that no length serves both ends of the supply, because
+  the worst crossings want the precharge current to move in opposite
+  directions. Worst startup_wait over the three sign-off corners and five
+  crossings, `signoff sim` of the startup bench on 2026-12-22, schematic
+  with int1 extracted:
+
+  | R3 length | ff_hot_low | ff_slow_passives | slow_passives_hot | Worst |
+  |---|---|---|---|---|
+  | 90 um | 0.062% | 0.227% | 0.063% | 0.227% |
+  | 100 um (kept) | 0.110% | 0.135% | 0.064% | 0.135% |
+  | 110 um | 0.174% | 0.071% | 0.146% | 0.174% |
+  | 120 um | 0.254% | 0.053% | 0.260% | 0.260% |
+
+  The sign-off corners stay within 0.083% in every case.
 - noise at ff_slow_passives and slow_passives_hot, both 125 C with slow
   resistors, 1 to 1.6 uVrms over the limit. It is listed in signoff/pending.
 
