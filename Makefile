@@ -12,7 +12,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlists rtl layout
 
 # netlist each leaf cell as a subcircuit
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bench/trim_neighbours.spice
+
+# int1's neighbours for the trim bench of the int1 configuration, renamed so
+# that signoff, which judges int1 there on its layout, keeps these copies
+TRIM_NEIGHBOURS := bias input int1_steer int2 comparator
+build/bench/trim_neighbours.spice: $(TRIM_NEIGHBOURS:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	sed -E 's/^\.subckt ([a-z0-9_]+)/.subckt trim_\1/' $^ > $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

@@ -30,8 +30,9 @@ vpc pc 0 0.78
 vnc nc 0 0.78
 
 * integrators in reset as in the wait, int1 steered to its dump, bank at code 15
-xint1 vdda 0 x1p x1n vdump vdump vbp vbpc vbnc_int vdda vcm vdump
+xint1 vdda 0 x1p x1n o1p o1n vbp vbpc vbnc_int vdda vcm vdump
 + vdda vdda vdda vdda 0 vdda int1
+xsteer o1n o1p x2p x2n vdump 0 0 vdda 0 int1_steer
 xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int vdda
 + vdda vdda vdda vdda 0 vdda int2
 

@@ -116,9 +116,11 @@ Review of the first transistor cut
 
 A second reading worked cases through the first transistor cut and its
 benches, and then through the revised plan. Each row below gives the failing
-case, the fix taken and the row or run that shows it. Figures are from the
-schematic at tt, ss_cold and ff_hot unless a row says otherwise, and the
-runs behind them are named in the design notes.
+case, the fix taken and the row or run that shows it. The figures in the
+right-hand column come from the CI run of 2026-12-22 on commit 2e60022, at
+tt, ss_cold and ff_hot, with int1 as its extracted layout and the other
+blocks as schematics. The figures of the failing cases are the review's, on
+the first cut's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +151,7 @@ runs behind them are named in the design notes.
      - serious
      - int1's sources are 3200 um2 and its NMOS mirror devices 3400 um2, the
        DAC units 100 um2 (P) and 125 um2 (N), the OTA sinks 400 um2.
-     - ``noise``: 51.1 uVrms at tt, 47.4 at ss_cold, 57.2 at ff_hot. The aim
+     - ``noise``: 51.1 uVrms at tt, 47.3 at ss_cold, 57.2 at ff_hot. The aim
        of 50 uVrms is missed at tt and ff_hot.
    * - The comparator bench drove each input from 5 MOhm and 50 fF, while
        int2 loads it with about 150 fF. With that load 8 decisions were

@@ -298,14 +298,10 @@ set pmos_map {
     {A B C A B}
 }
 set source [device sg13_hv_pmos 10 20 2]
-set pmos_units [dict create \
-    A [list $source 2 20 10 vbp {vdda bp vdda}] \
-    B [list $source 2 20 10 vbp {vdda bn vdda}] \
-    C [list $source 2 20 10 vbp {vdda cp vdda}] \
-    D [list $source 2 20 10 vbp {vdda cn vdda}] \
-    E [list $source 2 20 10 vbp {vdda dp vdda}] \
-    F [list $source 2 20 10 vbp {vdda ep vdda}] \
-    . [list $source 2 20 10 vdda {vdda vdda vdda}]]
+set pmos_units [dict create . [list $source 2 20 10 vdda {vdda vdda vdda}]]
+foreach {letter drain} {A bp B bn C cp D cn E dp F ep} {
+    dict set pmos_units $letter [list $source 2 20 10 vbp [list vdda $drain vdda]]
+}
 set end [list [device sg13_hv_pmos 10 20 1] 1 20 10 vdda {vdda vdda}]
 set y [map_rows $y $pmos_map $pmos_units $end hvnsd vdda {bp bn cp cn dp ep} {vbp}]
 tap hvnsd vdda -0.5 $row_end [expr {$y + 0.6}]

@@ -58,7 +58,7 @@ fixed-seed samples at tt.
 | ref_stability (double injection) | at least 60 deg | 72.6 deg worst (ss_cold), up to 74.4 | met |
 | startup | at most 10 us | 1.72 us worst (ss_cold, 1 us ramp) | met |
 | startup_mismatch | at most 10 us | 1.56 us worst | met |
-| int1_trimmed_gain (int1 configuration, extracted) | within 3% | -0.02% to +0.19% (codes 13, 5, 23) | met |
+| int1_trimmed_gain (int1 configuration; int1 extracted, neighbours schematic copies) | within 3% | -0.15% to +0.08% (codes 13, 5, 23), from the `signoff run signoff/int1.toml` after that CI run | met |
 | int1 DRC and LVS | zero errors, match | clean, match; 199,405 um2 | met |
 | startup_wait (project) | at most 0.1% | 0.015% tt, 0.034% ss_cold, 0.022% ff_hot | met |
 | pulse_skew (project) | within 0.4 ns | -0.28 tt, -0.10 ss_cold, -0.37 ff_hot ns | met |

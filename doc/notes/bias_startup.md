@@ -29,8 +29,8 @@ The extra diode current costs about 0.24 mW at 3.3 V.
 
 ## Results
 
-startup bench, 2.5 us after a 1 us ramp, schematic, sign-off runs of the
-startup bench made with `signoff sim` on 2026-12-22:
+startup bench, 2.5 us after a 1 us ramp, on the schematic with int1 still a
+schematic, from `signoff sim` runs of the startup bench on 2026-12-22:
 
 | Corner | Bias | Unit current | vr | settle_us |
 |---|---|---|---|---|
@@ -39,7 +39,8 @@ startup bench made with `signoff sim` on 2026-12-22:
 | ff_hot | 0.008% | 0.022% | 0.020% | 1.40 |
 
 With the planted start-up fault (M5's gate on vdda) the same bench reads
-startup 20 us and startup_wait 103% at tt, from the measured bias current.
+startup 20 us and startup_wait 102% at tt, from the measured bias current
+(fault runs of the CI run of commit 2e60022).
 
 The vr term compares vr with vref, so the reference OTA's offset counts as
 settling error. Over five mismatch samples at the 1 ms ramp it reads up to
