@@ -32,7 +32,7 @@ simulates int1 from its extraction (doc/int1_layout.png).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 2e60022 on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN for
+commit 0000083 on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN for
 okesigma and SIGNOFF PASS for int1. int1 runs as its extracted layout
 (capacitance only, parallel units merged) in every bench, and the other
 blocks as schematics with junction areas and estimated wire loads. Nothing
@@ -58,7 +58,7 @@ fixed-seed samples at tt.
 | ref_stability (double injection) | at least 60 deg | 72.6 deg worst (ss_cold), up to 74.4 | met |
 | startup | at most 10 us | 1.72 us worst (ss_cold, 1 us ramp) | met |
 | startup_mismatch | at most 10 us | 1.56 us worst | met |
-| int1_trimmed_gain (int1 configuration; int1 extracted, neighbours schematic copies) | within 3% | -0.15% to +0.08% (codes 13, 5, 23), from the `signoff run signoff/int1.toml` after that CI run | met |
+| int1_trimmed_gain (int1 configuration; int1 extracted, neighbours schematic copies) | within 3% | -0.15% to +0.08% (codes 13, 5, 23) | met |
 | int1 DRC and LVS | zero errors, match | clean, match; 199,405 um2 | met |
 | startup_wait (project) | at most 0.1% | 0.015% tt, 0.034% ss_cold, 0.022% ff_hot | met |
 | pulse_skew (project) | within 0.4 ns | -0.28 tt, -0.10 ss_cold, -0.37 ff_hot ns | met |
@@ -110,13 +110,15 @@ per modulator period over the whole run, from `rusage all`.
 
 | Bench | Runs in a sign-off | Time of one run | Points a period | Iterations a period |
 |---|---|---|---|---|
-| modulator (ramp, calibration, 288 periods at +0.5 and -0.5 FS, then the gain .ac and power) | 8 | 23 to 24 min of transient | 272 to 283 | 868 to 908 |
+| modulator (ramp, calibration, 288 periods at +0.5 and -0.5 FS, then the gain .ac and power) | 8 | 29 to 32 min of transient | 272 to 283 | 868 to 908 |
 | the first cut's modulator, for comparison | 8 | 64 to 67 min | about 364 in the wait, 634 in calibration | about 1,300 in the wait, 2,400 in calibration |
 | skew | 6 | about 3 min | | |
 | noise, ref_loop, startup, comparator, trim | 3 to 16 | under 1 min | | |
 
-The whole of `.ci/run` took 29 minutes and 221 CPU-minutes (its user time),
-against 45 minutes and an aim of 200 CPU-minutes. The whole-circuit
+The whole of `.ci/run` took 37 minutes and 277 CPU-minutes (its user time),
+against 45 minutes and an aim of 200 CPU-minutes. The run before it, on
+commit 2e60022 with the same modulator deck, took 29 minutes and 221
+CPU-minutes, with 23 to 24 minutes of transient a modulator run. The whole-circuit
 transients run Gear at reltol 1e-3 with KLU, trtol 7, a 10 ns maximum step
 and breakpoints 1 ns apart while the comparator decides, which took away the
 "timestep too small" stops (doc/notes/modulator_timestep.md and
