@@ -223,9 +223,12 @@ the first cut's schematic.
      - serious
      - The 96-unit precharge above, and a bias that settles within the
        ramp: the integrators' 60 pF of source gates now hang on a 91 uA
-       diode, and the reference OTA takes the bias core's own gate.
+       diode, and the reference OTA takes the bias core's own gate. The
+       91 uA copy has its own diode and the OTA's sink gate four core
+       units, so the OTA works within the ramp at the crossings too.
      - ``startup`` and ``startup_wait`` at a 1 us ramp, with int1, int2
-       and the comparator on the bias in the startup bench.
+       and the comparator on the bias in the startup bench, at the
+       corners and the crossings.
    * - An NMOS sink sized for ss_cold leaves saturation at ff_hot.
      - serious
      - The DAC N units are 5u/25u, sized to the ff_hot headroom.

@@ -159,3 +159,24 @@ def test_calibration_result_counts_periods():
     table["cal_done_l"] = np.zeros(len(time))
     with pytest.raises(bench.BenchError):
         bench.calibration_result(table, VDDD)
+
+
+def seconds(value):
+    # SPICE time with an optional n suffix
+    if value.endswith("n"):
+        return float(value[:-1]) * 1e-9
+    return float(value)
+
+
+def test_decision_breakpoints_cover_decision():
+    print("bench: breakpoints 1 ns apart from 1 to 20 ns after each strobe")
+    corners = set()
+    for line in bench.decision_breakpoints().splitlines():
+        if not line.startswith("vstep"):
+            continue
+        args = line.split("pulse(")[1].rstrip(")").split()
+        delay, rise, width, fall, period = (seconds(value) for value in args[2:7])
+        assert period == pytest.approx(PERIOD)
+        for edge in (delay, delay + rise, delay + rise + width, delay + rise + width + fall):
+            corners.add(round(edge * 1e9, 6))
+    assert corners == {float(ns) for ns in range(1, 21)}

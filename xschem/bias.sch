@@ -90,9 +90,9 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l101 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -70 0 1 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -100 0 1 {name=l103 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M14 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {16 times the core diode} 2030 40 0 0 0.2 0.2 {}
+T {16 times the M26 diode} 2030 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=l104 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1980 0 0 0 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1980 0 0 0 {name=l105 sig_type=std_logic lab=vbn2}
 C {lab_pin.sym} 2020 30 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {capa.sym} 800 320 0 0 {name=Cw8 value=5f}
@@ -153,3 +153,18 @@ C {lab_pin.sym} 1000 290 0 0 {name=l122 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1000 350 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {opin.sym} -200 -60 0 0 {name=p8 lab=vbnc_int}
 C {opin.sym} -200 -40 0 0 {name=p9 lab=vbpr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1850 -100 0 0 {name=M25 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {core unit on vbpr} 1880 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1870 -130 0 1 {name=l124 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1830 -100 0 0 {name=l125 sig_type=std_logic lab=vbpr}
+C {lab_pin.sym} 1870 -70 0 1 {name=l126 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1870 -100 0 1 {name=l127 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 0 0 0 {name=M26 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of the core diode, so that M14's 200 um2 of gate loads this node and not the core: the core then settles within the ramp at 3.0 V and 125 C} 1880 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1870 -30 0 1 {name=l128 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1830 0 0 0 {name=l129 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1870 30 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1870 0 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {capa.sym} 1100 320 0 0 {name=Cw11 value=5f}
+C {lab_pin.sym} 1100 290 0 0 {name=l132 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1100 350 0 0 {name=l133 sig_type=std_logic lab=vss}

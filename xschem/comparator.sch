@@ -21,13 +21,13 @@ C {lab_pin.sym} 120 -30 1 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 120 30 3 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {five 1 uA units for the 5 uA from ibn} 200 -20 0 0 0.2 0.2 {}
+T {five units for the 5.7 uA from ibn} 200 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=M2 l=4u w=1u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 1 0 {name=l5 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 640 30 3 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {three units, 3 uA} 720 -20 0 0 0.2 0.2 {}
+T {three units, 3.5 uA} 720 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=M3 l=4u w=1.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 30 3 0 {name=l9 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1120 0 0 0 {name=l10 sig_type=std_logic lab=bias_p}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 120 290 3 0 {name=l13 sig_type=std_logic lab=follow_bias}
 C {lab_pin.sym} 80 260 0 0 {name=l14 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 120 230 1 0 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 260 0 1 {name=l16 sig_type=std_logic lab=vdda}
-T {3 uA into the replica} 200 240 0 0 0.2 0.2 {}
+T {3.5 uA into the replica} 200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 260 0 0 {name=M5 l=1u w=3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 1 0 {name=l17 sig_type=std_logic lab=follow_bias}
 C {lab_pin.sym} 600 260 0 0 {name=l18 sig_type=std_logic lab=follow_bias}
 C {lab_pin.sym} 640 290 3 0 {name=l19 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 640 260 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {two MF units, so 1.5 uA rests in each input} 720 240 0 0 0.2 0.2 {}
+T {two MF units, so 1.8 uA rests in each input} 720 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 260 0 0 {name=M6 l=15u w=2.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 230 1 0 {name=l21 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1120 260 0 0 {name=l22 sig_type=std_logic lab=replica}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 120 550 3 0 {name=l25 sig_type=std_logic lab=clamp_bias}
 C {lab_pin.sym} 80 520 0 0 {name=l26 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 120 490 1 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 520 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {2 uA} 200 500 0 0 0.2 0.2 {}
+T {2.3 uA} 200 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 520 0 0 {name=M8 l=0.5u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 490 1 0 {name=l29 sig_type=std_logic lab=clamp_bias}
 C {lab_pin.sym} 600 520 0 0 {name=l30 sig_type=std_logic lab=clamp_bias}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1160 750 1 0 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1120 780 0 0 {name=l46 sig_type=std_logic lab=follow_bias}
 C {lab_pin.sym} 1160 810 3 0 {name=l47 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1160 780 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {weak inversion for low input impedance, L=1u so y barely moves inp} 1240 760 0 0 0.2 0.2 {}
+T {moderate inversion at gm/Id of 15 per volt for low input impedance, L=1u so y barely moves inp} 1240 760 0 0 0.2 0.2 {}
 T {input n} -40 930 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1040 0 0 {name=MD2 l=15u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1010 1 0 {name=l49 sig_type=std_logic lab=inn}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 640 3390 3 0 {name=ln5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 600 3360 0 0 {name=ln6 sig_type=std_logic lab=eq_n}
 C {lab_pin.sym} 640 3330 1 0 {name=ln7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 640 3360 0 1 {name=ln8 sig_type=std_logic lab=vdda}
-T {complement, cancels most of MEQ1 charge} 720 3340 0 0 0.2 0.2 {}
+T {complement, stays off at the 1.08 V input level and cancels only about 15% of the MEQ1 charge} 720 3340 0 0 0.2 0.2 {}
 T {detector keepers, cross-coupled} -40 3510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3620 0 0 {name=MT5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3590 1 0 {name=ln9 sig_type=std_logic lab=x_lost}

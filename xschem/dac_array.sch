@@ -10,7 +10,7 @@ C {lab_pin.sym} 120 -170 0 1 {name=l1 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 -230 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {DAC1, 32 units, 0.6 V overdrive for low gm} 130 -160 0 0 0.2 0.2 {}
+T {DAC1, 32 units, 0.92 V overdrive (vdsat 0.60 V) at tt for low gm} 130 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M2 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l5 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 sig_type=std_logic lab=gpc}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1120 70 0 1 {name=l33 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1120 130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {N unit diode, 0.17 V overdrive for headroom, drain held as in the cells} 1130 140 0 0 0.2 0.2 {}
+T {N unit diode, 0.31 V overdrive at tt and 0.35 V at ff_hot, the most that the headroom under int1's node allows; drain held as in the cells} 1130 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 20 0 0 {name=M21 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -10 0 1 {name=l200 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1080 20 0 0 {name=l201 sig_type=std_logic lab=gnc}
@@ -85,13 +85,13 @@ C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=gnc}
 C {lab_pin.sym} 1420 130 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {1.0 V, leaves 0.3 V across each N unit} 1430 140 0 0 0.2 0.2 {}
+T {1.18 V at tt, so each N unit has 0.36 V across it (vdsat 0.26 V)} 1430 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -200 0 0 {name=M13 l=20u w=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -170 0 1 {name=l49 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 1680 -200 0 0 {name=l50 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 1720 -230 0 1 {name=l51 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1720 -200 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {2.1 V below vdda at 5 uA} 1730 -160 0 0 0.2 0.2 {}
+T {2.26 V below vdda at 5.4 uA (tt)} 1730 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=M14 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l53 sig_type=std_logic lab=gpc}
 C {lab_pin.sym} 1680 100 0 0 {name=l54 sig_type=std_logic lab=vbn}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 640 30 3 0 {name=l5 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 640 -30 1 0 {name=l7 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
-T {NMOS switch gate, high crossing} -40 150 0 0 0.4 0.4 {}
+T {NMOS switch gate, pair crosses at 1.05 V} -40 150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 260 0 0 {name=M3 l=0.4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 290 3 0 {name=l9 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 80 260 0 0 {name=l10 sig_type=std_logic lab=in_b}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pull-downs four times stronger than the PMOS at 1.08 V gate drive} 530 40 0 0 0.2 0.2 {}
+T {pull-downs carry 1.3 times the PMOS current at 1.08 V gate drive} 530 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=in_b}

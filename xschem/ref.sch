@@ -78,7 +78,7 @@ T {6.9 pF with the unit gates sets the dominant pole. It goes to vss, so in the 
 C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=R2 w=1e-6 l=28e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 600 -480 0 0 {name=l90 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 -420 0 0 {name=l91 sig_type=std_logic lab=cz}
-T {Rz 7.3 kOhm, zero near 3 MHz against the pole at vr (Rref and the sense gate); 68 to 70 deg at 1.6 to 2.1 MHz crossover} 630 -440 0 0 0.2 0.2 {}
+T {Rz 7.3 kOhm, zero near 3 MHz against the pole at vr (Rref and the sense gate); 72 to 75 deg at 0.30 to 0.50 MHz crossover over the corners and crossings (ref_loop bench)} 630 -440 0 0 0.2 0.2 {}
 T {Reference branch} 900 -400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M12 l=40u w=2.5u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l47 sig_type=std_logic lab=g1}
@@ -103,20 +103,20 @@ C {lab_pin.sym} 1000 220 0 0 {name=l59 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1000 280 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {Rref 49.4 kOhm, Rin scaled by 1.2 and the 2.9% leak} 1030 290 0 0 0.2 0.2 {}
 T {Sink gate} 0 200 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=M19 l=5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=M19 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l130 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 120 280 0 1 {name=l132 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 120 250 0 1 {name=l133 sig_type=std_logic lab=vdda}
-T {core unit on vbpr, 5.4 uA} 130 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four core units on vbpr, 21.4 uA at tt, so that nb and its 1600 um2 of gate follow the core within the ramp} 130 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l134 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 250 0 0 {name=l135 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 280 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {sink gate at the bias core density, so vbn does not carry the 800 um2 of sinks} 430 290 0 0 0.2 0.2 {}
+T {sink gate at the bias core density, so vbn does not carry the 800 um2 of sinks; each sink copies half its current} 430 290 0 0 0.2 0.2 {}
 T {Output isolation and gp precharge} 1400 -400 0 0 0.4 0.4 {}
-T {While pre is high the OTA output is open and the 32-unit branch is diode-connected into Rref, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
+T {While pre is high the OTA output is open and the 32-unit branch, with 64 more units, is diode-connected into Rp, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=pre_n}

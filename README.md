@@ -71,8 +71,9 @@ fixed-seed samples at tt.
 
 The bitstream mean is taken over 256 periods, so it moves in steps of
 0.0078 FS. At the crossings of the specification's ranges, outside CI,
-startup_wait misses at two of five crossings and noise at two
-(doc/crossings.md), and both are listed in `signoff/pending`. Apart from the
+noise misses at the two crossings that put 125 C together with slow
+resistors (61.3 and 61.7 uVrms, doc/crossings.md), and is listed in
+`signoff/pending` with three recorded attempts. Apart from the
 table, calibration also runs in Icarus against a behavioural plant in
 `tb/tb_calibration.sv`, and the ideal loop in Python, an equation model and
 not the real-number model of the specification, gives 84.2 dB SNDR at
@@ -81,6 +82,32 @@ doc/modulator_tt.png, made by `doc/plot_modulator.py` (`make plots`) from the tt
 modulator run of that CI run, shows calibration ending at 137.96 periods and
 the bitstream mean settling on +0.5 and then -0.5 FS. The
 open rows and their reasons are listed in `signoff/pending`.
+
+## Known issues
+
+These were found in runs and left as they are, because every row that
+they touch is met:
+
+- The NMOS switch gates of the DAC driver cross at 0.72 to 1.60 V, below
+  the switch's turn-on, so both NMOS switches are off for about 0.1 ns at
+  each change (skew bench runs, driver edge-rate note).
+- The comparator's complementary equaliser device (MEQ2) never conducts at
+  the 1.08 V input level, so it cancels only about 15% of MEQ1's charge.
+- The level shifter's pull-downs carry only 1.3 times the PMOS current at
+  1.08 V gate drive (0.97 at DC at ss_cold with 3.6 V analog), and the
+  shifter switches in every run through its cross-coupled pair.
+- The 10 kOhm and 50 fF filter between the comparator and its logic bridge
+  stays, because no whole run without it was made.
+- The startup bench's vr term compares vr with vref, so the reference
+  OTA's offset counts as settling error (up to 0.2% over mismatch at the
+  1 ms ramp; startup_wait has no mismatch row).
+- Magic's extraction counts int1's gate poly over the channel as
+  poly-to-substrate capacitance as well, about 1 pF each on xp, xn and
+  vbp. The bank's lines under the plates make its two upper bits just
+  under 2% heavier. No LEF is made for int1.
+- The noise aim of 50 uVrms is missed at tt and ff_hot, pulse_skew sits
+  within 0.03 ns of its limit at ff_hot and 0.02 ns at the
+  ff_slow_passives crossing, and int2's gain misses its 1.5% stretch row.
 
 ## Set-up
 
