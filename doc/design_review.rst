@@ -117,7 +117,7 @@ Review of the first transistor cut
 A second reading worked cases through the first transistor cut and its
 benches, and then through the revised plan. Each row below gives the failing
 case, the fix taken and the row or run that shows it. The figures in the
-right-hand column come from the CI run of 2026-12-22 on commit 2e60022, at
+right-hand column come from the CI run of 2026-12-22 on commit 74905cf, at
 tt, ss_cold and ff_hot, with int1 as its extracted layout and the other
 blocks as schematics. The figures of the failing cases are the review's, on
 the first cut's schematic.
@@ -138,7 +138,7 @@ the first cut's schematic.
        pytest case runs the same measurement on a linear two-pole loop of
        known margin. A 7.3 kOhm nulling resistor sits in series with the
        compensation capacitor.
-     - ``ref_stability``: 72.6 to 74.4 degrees at the three corners.
+     - ``ref_stability``: 72.6 to 74.3 degrees at the three corners.
    * - The noise bench let the reference copy's noise cancel and counted
        the reference term as 18.9 uV instead of about 28 uV. The log named
        no device shares.

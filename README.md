@@ -32,7 +32,7 @@ simulates int1 from its extraction (doc/int1_layout.png).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 0000083 on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN for
+commit 74905cf on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN for
 okesigma and SIGNOFF PASS for int1. int1 runs as its extracted layout
 (capacitance only, parallel units merged) in every bench, and the other
 blocks as schematics with junction areas and estimated wire loads. Nothing
@@ -44,28 +44,28 @@ fixed-seed samples at tt.
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical | track error at most 0.04 FS | 0 FS at tt (code 13) | met |
-| function | track error at most 0.04 FS | 0, 0 and 0.0078 FS at tt, ss_cold, ff_hot (codes 13, 5, 23) | met |
+| function | track error at most 0.04 FS | 0, 0.0078 and 0.0078 FS at tt, ss_cold, ff_hot (codes 13, 5, 23) | met |
 | cal_time | at most 160 periods | 137.96 periods at every corner and sample | met |
-| bitstream_pos, bitstream_neg | within 0.04 FS | -0.0078 FS worst (ff_hot, +0.5 FS) | met |
-| bitstream_pos_mismatch, bitstream_neg_mismatch | within 0.04 FS | -0.0078 to 0 FS (codes 13, 12, 12, 11, 14) | met |
+| bitstream_pos, bitstream_neg | within 0.04 FS | 0.0078 FS worst in size (ff_hot at +0.5 FS, ss_cold at -0.5 FS) | met |
+| bitstream_pos_mismatch, bitstream_neg_mismatch | within 0.04 FS | -0.0078 to +0.0078 FS (codes 13, 13, 12, 12, 13) | met |
 | int1_gain | within 3% | -0.09% tt, -0.16% ss_cold, +0.07% ff_hot | met |
-| int1_gain_mismatch | within 3% | -0.84% to +1.09% | met |
+| int1_gain_mismatch | within 3% | -0.28% to +0.72% | met |
 | int2_gain | within 3% | -1.87% tt, -1.76% ss_cold, -1.79% ff_hot | met |
-| int2_gain_mismatch | within 3% | -2.50% to -0.49% | met |
+| int2_gain_mismatch | within 3% | -2.52% to -1.03% | met |
 | int1_gain_stretch, int2_gain_stretch | within 1.5% | int2 is -1.76% to -1.87% | stretch, int2 missed |
 | noise (.noise estimate) | at most 60 uVrms | 51.1 tt, 47.3 ss_cold, 57.2 ff_hot (aim 50) | met |
-| power | at most 2.4 mW | 1.59 mW at tt (1.52 vdda, 0.004 vddd cells, 0.064 logic estimate from OpenSTA) | met |
-| ref_stability (double injection) | at least 60 deg | 72.6 deg worst (ss_cold), up to 74.4 | met |
-| startup | at most 10 us | 1.72 us worst (ss_cold, 1 us ramp) | met |
-| startup_mismatch | at most 10 us | 1.56 us worst | met |
+| power | at most 2.4 mW | 1.66 mW at tt (1.59 vdda, 0.004 vddd cells, 0.064 logic estimate from OpenSTA) | met |
+| ref_stability (double injection) | at least 60 deg | 72.6 deg worst (ss_cold), up to 74.3 | met |
+| startup | at most 10 us | 1.84 us worst (ss_cold, 1 us ramp) | met |
+| startup_mismatch | at most 10 us | 1.66 us worst | met |
 | int1_trimmed_gain (int1 configuration; int1 extracted, neighbours schematic copies) | within 3% | -0.15% to +0.08% (codes 13, 5, 23) | met |
 | int1 DRC and LVS | zero errors, match | clean, match; 199,405 um2 | met |
-| startup_wait (project) | at most 0.1% | 0.015% tt, 0.034% ss_cold, 0.022% ff_hot | met |
+| startup_wait (project) | at most 0.1% | 0.022% tt, 0.053% ss_cold, 0.012% ff_hot | met |
 | pulse_skew (project) | within 0.4 ns | -0.28 tt, -0.10 ss_cold, -0.37 ff_hot ns | met |
 | pulse_skew_crossing (project) | within 0.4 ns | -0.10 ns worst (ff_hot, 3.6 V with 1.08 V logic) | met |
 | comparator_decisions (project) | 0 | 0 at every corner, with int2 as its load | met |
 | comparator_delay (project) | at most 19.5 ns | 10.3 to 16.5 ns | met |
-| modulator_iterations (project) | at most 990 | 868 to 908 iterations a period | met |
+| modulator_iterations (project) | at most 990 | 868 to 907 iterations a period | met |
 | sndr, thd, model_agreement | | the model is not written yet | open |
 | logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
 
@@ -137,16 +137,16 @@ per modulator period over the whole run, from `rusage all`.
 
 | Bench | Runs in a sign-off | Time of one run | Points a period | Iterations a period |
 |---|---|---|---|---|
-| modulator (ramp, calibration, 288 periods at +0.5 and -0.5 FS, then the gain .ac and power) | 8 | 29 to 32 min of transient | 272 to 283 | 868 to 908 |
+| modulator (ramp, calibration, 288 periods at +0.5 and -0.5 FS, then the gain .ac and power) | 8 | 27 to 28 min of transient | 272 to 283 | 868 to 907 |
 | the first cut's modulator, for comparison | 8 | 64 to 67 min | about 364 in the wait, 634 in calibration | about 1,300 in the wait, 2,400 in calibration |
 | skew | 6 | about 3 min | | |
 | noise, ref_loop, startup, comparator, trim | 3 to 16 | under 1 min | | |
 
-The whole of `.ci/run` took 37 minutes and 277 CPU-minutes (its user time),
-against 45 minutes and an aim of 200 CPU-minutes. The run before it, on
-commit 2e60022 with the same modulator deck, took 29 minutes and 221
-CPU-minutes, with 23 to 24 minutes of transient a modulator run. The whole-circuit
-transients run Gear at reltol 1e-3 with KLU, trtol 7, a 10 ns maximum step
+The whole of `.ci/run` took 34 minutes and 259 CPU-minutes (its user time),
+against 45 minutes and an aim of 200 CPU-minutes, which is missed. Earlier
+runs with the same modulator deck took 29 minutes and 221 CPU-minutes
+(commit 2e60022) and 37 minutes and 277 CPU-minutes (commit 0000083).
+The whole-circuit transients run Gear at reltol 1e-3 with KLU, trtol 7, a 10 ns maximum step
 and breakpoints 1 ns apart while the comparator decides, which took away the
 "timestep too small" stops (doc/notes/modulator_timestep.md and
 doc/notes/sim_speed.md).
