@@ -224,8 +224,9 @@ the first cut's schematic.
      - The 96-unit precharge above, and a bias that settles within the
        ramp: the integrators' 60 pF of source gates now hang on a 91 uA
        diode, and the reference OTA takes the bias core's own gate. The
-       91 uA copy has its own diode and the OTA's sink gate four core
-       units, so the OTA works within the ramp at the crossings too.
+       OTA's sink gate takes four core units and the 91 uA copy its own
+       diode, so at the hot slow-resistor crossings the OTA starts 0.2 to
+       0.4 us after the ramp (about 0.55 us before).
      - ``startup`` and ``startup_wait`` at a 1 us ramp, with int1, int2
        and the comparator on the bias in the startup bench, at the
        corners and the crossings.

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from okesigma import bench
+from okesigma.merge_netlist import number
 
 VDDD = 1.2
 PERIOD = bench.PERIOD
@@ -161,13 +162,6 @@ def test_calibration_result_counts_periods():
         bench.calibration_result(table, VDDD)
 
 
-def seconds(value):
-    # SPICE time with an optional n suffix
-    if value.endswith("n"):
-        return float(value[:-1]) * 1e-9
-    return float(value)
-
-
 def test_decision_breakpoints_cover_decision():
     print("bench: breakpoints 1 ns apart from 1 to 20 ns after each strobe")
     corners = set()
@@ -175,7 +169,7 @@ def test_decision_breakpoints_cover_decision():
         if not line.startswith("vstep"):
             continue
         args = line.split("pulse(")[1].rstrip(")").split()
-        delay, rise, width, fall, period = (seconds(value) for value in args[2:7])
+        delay, rise, width, fall, period = (number(value) for value in args[2:7])
         assert period == pytest.approx(PERIOD)
         for edge in (delay, delay + rise, delay + rise + width, delay + rise + width + fall):
             corners.add(round(edge * 1e9, 6))

@@ -160,7 +160,7 @@ C {lab_pin.sym} 1830 -100 0 0 {name=l125 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1870 -70 0 1 {name=l126 sig_type=std_logic lab=vbn2}
 C {lab_pin.sym} 1870 -100 0 1 {name=l127 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1850 0 0 0 {name=M26 l=5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of the core diode, so that M14's 200 um2 of gate loads this node and not the core: the core then settles within the ramp at 3.0 V and 125 C} 1880 60 0 0 0.2 0.2 {}
+T {copy of the core diode, so that M14's 200 um2 of gate loads this node and not the core, which the four units of the OTA sink gate already load on vbpr} 1880 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1870 -30 0 1 {name=l128 sig_type=std_logic lab=vbn2}
 C {lab_pin.sym} 1830 0 0 0 {name=l129 sig_type=std_logic lab=vbn2}
 C {lab_pin.sym} 1870 30 0 1 {name=l130 sig_type=std_logic lab=vss}

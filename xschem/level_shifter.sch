@@ -10,7 +10,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {minimum lv inverter, one gate load} 130 40 0 0 0.2 0.2 {}
+T {minimum-length lv inverter, one gate load} 130 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -120 0 1 {name=l5 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 80 -150 0 0 {name=l6 sig_type=std_logic lab=in}

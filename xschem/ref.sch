@@ -108,7 +108,7 @@ C {lab_pin.sym} 120 220 0 1 {name=l130 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 250 0 0 {name=l131 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 120 280 0 1 {name=l132 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 120 250 0 1 {name=l133 sig_type=std_logic lab=vdda}
-T {four core units on vbpr, 21.4 uA at tt, so that nb and its 1600 um2 of gate follow the core within the ramp} 130 290 0 0 0.2 0.2 {}
+T {four core units on vbpr, 21.4 uA at tt, so that nb and its 1600 um2 of gate keep up with the core after a fast ramp} 130 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M20 l=20u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l134 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 250 0 0 {name=l135 sig_type=std_logic lab=nb}

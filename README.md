@@ -90,12 +90,14 @@ they touch is met:
 
 - The NMOS switch gates of the DAC driver cross at 0.72 to 1.60 V, below
   the switch's turn-on, so both NMOS switches are off for about 0.1 ns at
-  each change (skew bench runs, driver edge-rate note).
+  each change (skew bench runs on the schematic, driver edge-rate note).
 - The comparator's complementary equaliser device (MEQ2) never conducts at
-  the 1.08 V input level, so it cancels only about 15% of MEQ1's charge.
+  the 1.08 V input level, so it cancels only about 15% of MEQ1's charge
+  (comparator bench at tt, schematic, 2026-12-22).
 - The level shifter's pull-downs carry only 1.3 times the PMOS current at
   1.08 V gate drive (0.97 at DC at ss_cold with 3.6 V analog), and the
-  shifter switches in every run through its cross-coupled pair.
+  shifter switches in every run through its cross-coupled pair (DC runs of
+  the shifter's devices and the skew bench, schematic, 2026-12-22).
 - The 10 kOhm and 50 fF filter between the comparator and its logic bridge
   stays, because no whole run without it was made.
 - The startup bench's vr term compares vr with vref, so the reference

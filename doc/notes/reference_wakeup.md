@@ -14,29 +14,43 @@ vdda. Their sinks had no current yet.
 
 ## Cause
 
-Two gates were late, both for the same reason: a small diode carried a
-large gate.
+The OTA's sink gate was late because a small diode carried a large gate.
 
-| Node | Load | Drive | Seen at the end of the ramp |
+| Node | Load | Drive | Seen at the end of the ramp (ff_slow_passives) |
 |---|---|---|---|
-| vbn (bias core) | 292 um2 of gate, 200 um2 of it M14 (the 16x copy that feeds the 91 uA vbp diode) | core diode at 5.4 uA, settling with about 3 Rb C at loop gain 2/3 | core current at 74% of its final value at ff_hot_low, settled only 1 us after the ramp |
-| nb (OTA sink gate) | 1000 um2 (M20 and the two 400 um2 sinks) | one core unit, 5.4 uA | 0.66 V against 1.01 V at ff_slow_passives, so the sinks carried a fraction of the tail |
+| nb (OTA sink gate) | 1000 um2 (M20 and the two 400 um2 sinks) | one core unit, 5.4 uA | 0.66 V against 1.01 V, so the sinks carried a fraction of the tail and the folding nodes stayed up until about 1.55 us |
+
+The bias core itself is not settled at the end of a 1 us ramp at 125 C
+either. Its current is at 53 to 72% of its final value there and reaches
+about 98% 0.6 us later, as it did before the change below.
 
 ## Fix
 
-- The bias gives M14 its own copy of the core diode (M25, one core unit on
-  vbpr, into M26, 2.5u/5u). vbn now carries 92 um2 and the core settles
-  within the ramp; M14 keeps its ratio of 16 (91.2 uA at tt).
 - The OTA's sink gate comes from four core units (M19 20u/5u, 21.4 uA at
   tt) into a diode of four times the width (M20 40u/20u), so each sink
-  still copies 10.6 uA, and nb moves its 1600 um2 about three times
-  faster.
+  still copies 10.6 uA.
+- The four units load the core's PMOS gate vbpr, and alone they slowed the
+  core and left the bias term of startup_wait at 0.108%
+  (ff_slow_passives) and 0.135% (slow_passives_hot). The bias therefore
+  gives M14, whose 200 um2 of gate was most of vbn's 292 um2, its own copy
+  of the core diode (M25, one core unit on vbpr, into M26, 2.5u/5u). M14
+  keeps its ratio of 16 (91.2 uA at tt). At slow_passives_hot the core
+  then reaches 93% of its current 0.4 us after the ramp, against 86% with
+  the sink change alone.
 
-Together they add about 21 uA, about 70 uW at 3.3 V.
+With both, the folding nodes come down 0.2 us (ff_slow_passives) and
+0.4 us (slow_passives_hot) after the ramp, where at ff_slow_passives they
+stayed up for about 0.55 us before. Both
+add about 21 uA, about 70 uW at 3.3 V.
 
 A first try that gave the cascode gate vbpc four times its current (M8 and
 M9 at 10u) changed nothing at ff_slow_passives (0.138%), because the sinks
 were the late part, so it was not kept.
+
+The waveform figures in this section come from copies of the startup
+bench's decks as `signoff sim` made them on 2026-12-22 (schematic, int1 as
+its merged extraction), run by hand with node voltages written out and,
+for the comparisons, with one of the two changes taken out of cells.spice.
 
 ## Results
 
