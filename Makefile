@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout test signoff check clean plots crossings
+.PHONY: all netlists rtl layout test signoff check clean plots crossings tone
 
 all: netlists rtl layout
 
@@ -71,6 +71,12 @@ CROSSING_BENCHES := comparator skew ref_loop startup noise calibration
 crossings: all
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 --out build/crossings
+
+# long transistor records at the three corners, outside CI; results in doc/tone.md
+tone: all
+	signoff sim signoff/tone/tone.toml tone_fine --corner tt --samples 0 --out build/tone_fine & fine=$$!; \
+	signoff sim signoff/tone/tone.toml tone zero --corner tt,ss_cold,ff_hot --samples 0 --out build/tone; \
+	status=$$?; wait $$fine || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-okesigma DAC pulse skew
+okesigma DAC pulse skew and intersymbol charge
 
 * supplies and reference
 * The deck starts from a supply ramp with the reference precharged, as after
@@ -9,25 +9,46 @@ Vref_src vref_pad 0 1.2
 Rref_src vref_pad vref 1k
 Cpin_vref vref 0 1p
 
-* DAC1 pulses up in even periods and down in odd ones, so int1 stays centred
-Vup up_source 0 PWL(0 0 19.43125n 0 19.63125n {vddd} 58.49375n {vddd} 58.69375n 0 156.25n 0) td=4u r=0
-Vdn dn_source 0 PWL(0 0 97.55625n 0 97.75625n {vddd} 136.61875n {vddd} 136.81875n 0 156.25n 0) td=4u r=0
-Vdump dump_source 0 PWL(0 {vddd} 19.43125n {vddd} 19.63125n 0 58.49375n 0 58.69375n {vddd}
-+ 97.55625n {vddd} 97.75625n 0 136.61875n 0 136.81875n {vddd} 156.25n {vddd}) td=4u r=0
-Rup up_source up_logic_in 100
-Rdn dn_source dn_logic_in 100
-Rdump dump_source dump_logic_in 100
-Xbuf_up up_logic up_logic_in vddd 0 sg13g2_buf_2
-Xbuf_dn dn_logic dn_logic_in vddd 0 sg13g2_buf_2
-Xbuf_dump dump_logic dump_logic_in vddd 0 sg13g2_buf_2
+* clock through 100 Ohm, rising at the period start and at T/2
+Vclk clk_source 0 pulse(0 {vddd} 0 200p 200p 19.33125n 39.0625n)
+Rclk clk_source clk 100
+Xclk_inv clk_fall clk vddd 0 sg13g2_inv_1
+
+* Decisions, one a period, changing at the period start so that both
+* falling edges of a period capture the same bit. Periods -1 to 14 from
+* 4.0625 us: 1 0 1 0 1 0 0 1 1 0 0 1 1 0 1 0, which holds every two-bit
+* sequence at least twice after the alternating start.
+Vdecide decide_source 0 PWL(0 {vddd} 4.0625u {vddd} 4.0626u 0 4.140625u 0 4.140725u {vddd}
++ 4.21875u {vddd} 4.21885u 0 4.296875u 0 4.296975u {vddd} 4.375u {vddd} 4.3751u 0 4.53125u 0
++ 4.53135u {vddd} 4.6875u {vddd} 4.6876u 0 4.84375u 0 4.84385u {vddd} 5u {vddd} 5.0001u 0
++ 5.078125u 0 5.078225u {vddd} 5.15625u {vddd} 5.15635u 0)
+Rdecide decide_source decide 100
+
+* flops held in reset until the start of period -1
+Vreset reset_source 0 PWL(0 0 3.986375u 0 3.986575u {vddd})
+Rreset reset_source reset_n 100
+
+* logic: decision flop, window flop and select gates
+* The decision flop captures on the falling clock. The select gate stands
+* for the logic's select gate between the flop and the rail gates.
+Xdecision decision decision_n clk_fall decide reset_n vddd 0 sg13g2_dfrbp_1
+Xwindow window window_n clk_fall window_n reset_n vddd 0 sg13g2_dfrbp_1
+Xsel_up up_sel decision_n data_mode vddd 0 sg13g2_and2_1
+Xsel_dn dn_sel decision data_mode vddd 0 sg13g2_and2_1
+Vdata data_mode 0 {vddd}
+Vidle idle 0 0
+
+* rail gates of all three groups, so the window delay sees the core's load
+Xrails window up_sel dn_sel idle idle idle idle
++ up dn dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump vddd 0 okesigma_rails
 
 * control paths
-Xls_up vdda vddd 0 up_logic up up_n level_shifter
-Xls_dn vdda vddd 0 dn_logic dn dn_n level_shifter
-Xls_dump vdda vddd 0 dump_logic dump dump_n level_shifter
-Xdrv_up vdda 0 up gn_up gp_up dac_driver
-Xdrv_dn vdda 0 dn gn_dn gp_dn dac_driver
-Xdrv_dump vdda 0 dump gn_dump gp_dump dac_driver
+Xls_up vdda vddd 0 up up_a up_b level_shifter
+Xls_dn vdda vddd 0 dn dn_a dn_b level_shifter
+Xls_dump vdda vddd 0 dump dump_a dump_b level_shifter
+Xdrv_up vdda 0 up_a gn_up gp_up dac_driver
+Xdrv_dn vdda 0 dn_a gn_dn gp_dn dac_driver
+Xdrv_dump vdda 0 dump_a gn_dump gp_dump dac_driver
 
 * static controls: bank at code 15 with the half element, int2 held in reset
 Vhigh high 0 PWL(0 0 1u {vdd})
@@ -63,68 +84,37 @@ Xsteer o1n o1p x2p x2n vdump high low low 0 int1_steer
 Xint2 vdda 0 x2p x2n o2p o2n vbp vbpc vbnc_int high
 + high high high high low high int2
 
+.include $ROOT/spice/okesigma_rails.spice
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(Vm_p) i(Vm_n) v(p1) v(n1) v(x1p) v(x1n)
+save i(Vm_p) i(Vm_n) v(p1) v(n1) v(x1p) v(x1n) v(window) v(decision)
 
 * Limit the time step because the flat stretches otherwise end in a step too small at the next edge.
-echo "skew: supply ramp, then six periods"
-tran 5p 4.46875u 0 50p uic
+echo "skew: supply ramp, then sixteen periods from the logic's clock"
+tran 5p 5.234375u 0 50p uic
+rusage all
 
-* pulse levels in the fifth (up) period
-let period = 78.125e-9
-let high_p = -1
-let low_p = -1
-let high_n = 1
-meas tran high_p avg i(Vm_p) from=4.34u to=4.352u
-meas tran low_p avg i(Vm_p) from=4.3u to=4.31u
-meas tran high_n avg i(Vm_n) from=4.34u to=4.352u
+* Write the DAC1 currents from the start of period -1 for the post script.
+set wr_singlescale
+set wr_vecnames
+let dac_p = i(Vm_p)
+let dac_n = i(Vm_n)
+wrdata skew.txt dac_p dac_n
+echo "analysis_start_s = 3.984375e-06"
 
-* half-height crossings of the current into x1p
-let mid_p = (high_p + low_p)/2
-let rise_p = -1
-let fall_p = -1
-meas tran rise_p when i(Vm_p)=mid_p rise=1 td=4.3125u
-meas tran fall_p when i(Vm_p)=mid_p fall=1 td=4.3125u
-
-* charge of the up period on each side, and of the down period on x1p
-let charge_p = 0
-let charge_n = 0
-let charge_dn = 0
-meas tran charge_p integ i(Vm_p) from=4.3125u to=4.390625u
-meas tran charge_n integ i(Vm_n) from=4.3125u to=4.390625u
-meas tran charge_dn integ i(Vm_p) from=4.390625u to=4.46875u
-
-* source and int1 node levels while the pulse is on
+* source and int1 node levels while the second pulse is on
 let ps_level = -1
 let ns_level = -1
 let node_level = -1
-meas tran ps_level avg v(p1) from=4.34u to=4.352u
-meas tran ns_level avg v(n1) from=4.34u to=4.352u
-meas tran node_level avg v(x1p) from=4.34u to=4.352u
-
-* report
-if (high_p lt 20u) or (low_p gt 1u) or (high_n gt -20u) or (rise_p lt 0) or (fall_p lt rise_p)
-  echo "skew: pulse measurement failed"
+meas tran ps_level avg v(p1) from=4.1u to=4.12u
+meas tran ns_level avg v(n1) from=4.1u to=4.12u
+meas tran node_level avg v(x1p) from=4.1u to=4.12u
+if (ps_level lt 0) or (ns_level lt 0) or (node_level lt 0)
+  echo "skew: level measurement failed"
   quit 1
 end
-if (charge_p eq 0) or (charge_n eq 0) or (charge_dn eq 0) or (ps_level lt 0) or (ns_level lt 0)
-  echo "skew: charge or level measurement failed"
-  quit 1
-end
-let width = (fall_p - rise_p)*1e9
-let skew = width - period*1e9/2
-let charge_skew = charge_p/high_p*1e9 - period*1e9/2
-let charge_skew_n = charge_n/high_n*1e9 - period*1e9/2
-let up_down_mismatch_pct = (charge_p + charge_dn)/charge_p*100
-let source_ua = high_p*1e6
-echo "pulse_width_ns = $&width"
-echo "pulse_skew_ns = $&skew"
-echo "charge_skew_ns = $&charge_skew"
-echo "charge_skew_n_ns = $&charge_skew_n"
-echo "up_down_mismatch_pct = $&up_down_mismatch_pct"
-echo "dac1_source_ua = $&source_ua"
 echo "p_source_v = $&ps_level"
 echo "n_source_v = $&ns_level"
 echo "int1_node_v = $&node_level"

@@ -7,15 +7,13 @@ module okesigma_logic (
     input  logic [4:0] code_in,
     input  logic       cmp,
     output logic       strobe,
-    output logic       dac1_up,
-    output logic       dac1_dn,
-    output logic       dac1_dump,
-    output logic       dac2_up,
-    output logic       dac2_dn,
-    output logic       dac2_dump,
-    output logic       calc_up,
-    output logic       calc_dn,
-    output logic       calc_dump,
+    output logic       window,
+    output logic       dac1_up_sel,
+    output logic       dac1_dn_sel,
+    output logic       dac2_up_sel,
+    output logic       dac2_dn_sel,
+    output logic       calc_up_sel,
+    output logic       calc_dn_sel,
     output logic       int1_rst,
     output logic       int2_rst,
     output logic       steer_straight,
@@ -31,8 +29,9 @@ module okesigma_logic (
     output logic       ref_pre
 );
 
-    // Comparator level at the decide step that keeps the bit under test.
-    // Flip this if the transistor comparator turns out inverted.
+    // The comparator reads 1 when int1's three DAC1 pulses outweigh the
+    // reference pulses, so A1 is above its target and the bit under test,
+    // which adds capacitance, stays set.
     localparam logic CMP_KEEP = 1'b1;
 
     // Periods
@@ -52,12 +51,21 @@ module okesigma_logic (
     localparam logic [1:0] MODE_SEARCH = 2'd1;
     localparam logic [1:0] MODE_RUN = 2'd2;
 
-    // Switch groups {up, dn, dump} and {straight, swap, dump}
-    localparam logic [2:0] PULSE_UP = 3'b100;
-    localparam logic [2:0] PULSE_DN = 3'b010;
-    localparam logic [2:0] DUMP = 3'b001;
+    // Pulse kinds of a DAC group
+    localparam logic [1:0] PULSE_NONE = 2'd0;
+    localparam logic [1:0] PULSE_UP = 2'd1;
+    localparam logic [1:0] PULSE_DN = 2'd2;
+    localparam logic [1:0] PULSE_DATA = 2'd3;
+
+    // Steering {straight, swap, dump}
     localparam logic [2:0] STRAIGHT = 3'b100;
     localparam logic [2:0] SWAP = 3'b010;
+    localparam logic [2:0] DUMP = 3'b001;
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic       phase;
+    logic       decision;
 
     logic [1:0] mode, next_mode;
     logic [5:0] count, next_count;
@@ -65,22 +73,38 @@ module okesigma_logic (
     logic [4:0] next_code;
     logic       load;
 
-    logic [2:0] dac1, dac2, calc, steer;
-    logic [2:0] pulse1, pulse2, pulse_cal;
-    logic [2:0] next_steer;
+    logic [1:0] kind1, kind2, kind_cal;
+    logic [1:0] next_kind1, next_kind2, next_kind_cal;
+    logic [2:0] steer, next_steer;
     logic       next_int1_rst, next_int2_rst, next_in_en;
 
-    assign {dac1_up, dac1_dn, dac1_dump} = dac1;
-    assign {dac2_up, dac2_dn, dac2_dump} = dac2;
-    assign {calc_up, calc_dn, calc_dump} = calc;
     assign {steer_straight, steer_swap, steer_dump} = steer;
+    assign bs = decision;
 
-    // Phase divider
+    // Reset synchronizer
+    // rst_n asserts the reset at once, and its release passes two rising
+    // edges, so no flop on either edge sees it change near its clock.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            strobe <= 1'b0;
+            reset_sync <= 2'b00;
         else
-            strobe <= !strobe;
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Phase divider and strobe
+    // phase is high from 0 to T/2. The strobe stays low while int2 is held
+    // in reset, since those decisions are never read and a latch started
+    // from a balanced input resolves late.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase <= 1'b0;
+            strobe <= 1'b0;
+        end else begin
+            phase <= !phase;
+            strobe <= !phase && !int2_rst;
+        end
     end
 
     // Sequencer and SAR for the period that starts at 3T/4
@@ -111,7 +135,7 @@ module okesigma_logic (
                 if (count == 6'(TRIAL_PERIODS - 1)) begin
                     next_count = 6'd0;
                     next_probe = probe >> 1;
-                    next_code = ((bs == CMP_KEEP) ? code : (code & ~probe)) | (probe >> 1);
+                    next_code = ((decision == CMP_KEEP) ? code : (code & ~probe)) | (probe >> 1);
                     if (probe == 5'b00001) begin
                         next_mode = MODE_RUN;
                         load = 1'b1;
@@ -162,77 +186,94 @@ module okesigma_logic (
         endcase
     end
 
-    // DAC pulse states for the slot from T/4 to 3T/4
+    // Pulse kinds for the slot from T/4 to 3T/4
     always_comb begin
-        pulse1 = DUMP;
-        pulse2 = DUMP;
-        pulse_cal = DUMP;
+        next_kind1 = PULSE_NONE;
+        next_kind2 = PULSE_NONE;
+        next_kind_cal = PULSE_NONE;
 
         case (mode)
             MODE_SEARCH: begin
                 if (count >= 6'(INTEGRATE_UP) && count < 6'(COMPARE_STRAIGHT)) begin
-                    pulse1 = PULSE_UP;
+                    next_kind1 = PULSE_UP;
                 end
                 if (count >= 6'(INTEGRATE_DN) && count < 6'(COMPARE_SWAP)) begin
-                    pulse1 = PULSE_DN;
+                    next_kind1 = PULSE_DN;
                 end
                 if ((count >= 6'(COMPARE_STRAIGHT) && count < 6'(RESET_INT1)) ||
                     (count >= 6'(COMPARE_SWAP) && count < 6'(DECIDE))) begin
-                    pulse2 = PULSE_DN;
-                    pulse_cal = PULSE_DN;
+                    next_kind2 = PULSE_DN;
+                    next_kind_cal = PULSE_DN;
                 end
             end
 
             MODE_RUN: begin
-                pulse1 = cmp ? PULSE_DN : PULSE_UP;
-                pulse2 = cmp ? PULSE_DN : PULSE_UP;
+                next_kind1 = PULSE_DATA;
+                next_kind2 = PULSE_DATA;
             end
 
             default: ;
         endcase
     end
 
+    // Rail selects
+    // They change only at T/4, after the decision flop. The rail gates open
+    // them with the window a kit delay cell later, so each rail rises from
+    // zero on the window's edge whatever the previous decision was.
+    always_comb begin
+        dac1_up_sel = (kind1 == PULSE_UP) || (kind1 == PULSE_DATA && !decision);
+        dac1_dn_sel = (kind1 == PULSE_DN) || (kind1 == PULSE_DATA && decision);
+        dac2_up_sel = (kind2 == PULSE_UP) || (kind2 == PULSE_DATA && !decision);
+        dac2_dn_sel = (kind2 == PULSE_DN) || (kind2 == PULSE_DATA && decision);
+        calc_up_sel = (kind_cal == PULSE_UP);
+        calc_dn_sel = (kind_cal == PULSE_DN);
+    end
+
+    // Decision flop, the only one that captures cmp
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            decision <= 1'b0;
+        else if (phase)
+            decision <= cmp;
+    end
+
     // Falling-edge registers
-    // Switch controls come only from falling-edge flops. Both edges of a DAC
-    // pulse then take the same clock path, which keeps their delays matched.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mode <= MODE_WAIT;
             count <= 6'd0;
             probe <= 5'd0;
             code <= 5'd0;
             half <= 1'b0;
             cal_done <= 1'b0;
-            bs <= 1'b0;
             frame <= 1'b0;
-            dac1 <= DUMP;
-            dac2 <= DUMP;
-            calc <= DUMP;
+            window <= 1'b0;
+            kind1 <= PULSE_NONE;
+            kind2 <= PULSE_NONE;
+            kind_cal <= PULSE_NONE;
             steer <= DUMP;
             int1_rst <= 1'b1;
             int2_rst <= 1'b1;
             in_en <= 1'b0;
             cmp_eq <= 1'b1;
             ref_pre <= 1'b1;
-        end else if (strobe) begin
+        end else if (phase) begin
             // Decision and pulse at T/4
             // The comparator's inputs are equalised only after its decision
             // is captured, so they settle for T/4 before the next strobe.
             ref_pre <= 1'b0;
             cmp_eq <= 1'b1;
-            bs <= cmp;
             frame <= 1'b0;
-            dac1 <= pulse1;
-            dac2 <= pulse2;
-            calc <= pulse_cal;
+            window <= 1'b1;
+            kind1 <= next_kind1;
+            kind2 <= next_kind2;
+            kind_cal <= next_kind_cal;
         end else begin
             // Dump and next step at 3T/4
             ref_pre <= 1'b0;
             cmp_eq <= 1'b0;
             frame <= 1'b1;
-            dac1 <= DUMP;
-            dac2 <= DUMP;
-            calc <= DUMP;
+            window <= 1'b0;
             mode <= next_mode;
             count <= next_count;
             probe <= next_probe;

@@ -1,7 +1,7 @@
 * okesigma analog core
 
 .subckt okesigma vdda vddd vss inp inn vcm vref
-+ strobe dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump
++ strobe window dac1_up_sel dac1_dn_sel dac2_up_sel dac2_dn_sel calc_up_sel calc_dn_sel
 + int1_rst int2_rst steer_straight steer_swap steer_dump in_en code0 code1 code2 code3 code4 half
 + cmp_eq ref_pre cmp
 
@@ -42,19 +42,24 @@ xdrcu vdda vss calc_up_a gn_calc_up gp_calc_up dac_driver
 xdrcd vdda vss calc_dn_a gn_calc_dn gp_calc_dn dac_driver
 xdrcz vdda vss calc_dump_a gn_calc_dump gp_calc_dump dac_driver
 
-* logic buffers and level shifters
-* Each control that switches during conversion reaches its shifter through a kit
-* buffer, so every such shifter sees a real 1.2 V driver and the pulse skew is real.
+* DAC rail gates and their level shifters
+* The rails are kit cells of the logic, simulated here as cells: a zero-delay
+* gate in d_cosim would hide the race between the window and the decision.
+* Each rail's shifter sees a real 1.2 V driver, so the pulse skew is real.
+xrails window dac1_up_sel dac1_dn_sel dac2_up_sel dac2_dn_sel calc_up_sel calc_dn_sel
++ dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump vddd vss okesigma_rails
+xls14 vdda vddd vss dac1_up dac1_up_a dac1_up_b level_shifter
+xls15 vdda vddd vss dac1_dn dac1_dn_a dac1_dn_b level_shifter
+xls16 vdda vddd vss dac1_dump dac1_dump_a dac1_dump_b level_shifter
+xls17 vdda vddd vss dac2_up dac2_up_a dac2_up_b level_shifter
+xls18 vdda vddd vss dac2_dn dac2_dn_a dac2_dn_b level_shifter
+xls19 vdda vddd vss dac2_dump dac2_dump_a dac2_dump_b level_shifter
+xls20 vdda vddd vss calc_up calc_up_a calc_up_b level_shifter
+xls21 vdda vddd vss calc_dn calc_dn_a calc_dn_b level_shifter
+xls22 vdda vddd vss calc_dump calc_dump_a calc_dump_b level_shifter
+
+* strobe and equaliser through kit buffers and level shifters
 xcl01 vdda vddd vss strobe strobe_a strobe_b logic_port
-xcl02 vdda vddd vss dac1_up dac1_up_a dac1_up_b logic_port
-xcl03 vdda vddd vss dac1_dn dac1_dn_a dac1_dn_b logic_port
-xcl04 vdda vddd vss dac1_dump dac1_dump_a dac1_dump_b logic_port
-xcl05 vdda vddd vss dac2_up dac2_up_a dac2_up_b logic_port
-xcl06 vdda vddd vss dac2_dn dac2_dn_a dac2_dn_b logic_port
-xcl07 vdda vddd vss dac2_dump dac2_dump_a dac2_dump_b logic_port
-xcl08 vdda vddd vss calc_up calc_up_a calc_up_b logic_port
-xcl09 vdda vddd vss calc_dn calc_dn_a calc_dn_b logic_port
-xcl10 vdda vddd vss calc_dump calc_dump_a calc_dump_b logic_port
 xcl11 vdda vddd vss cmp_eq cmp_eq_a cmp_eq_b logic_port
 
 * level shifters of the controls that hold still during conversion

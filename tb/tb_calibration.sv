@@ -7,7 +7,12 @@ module tb_calibration;
     localparam real PERIOD = 78.125;
     localparam real QUARTER = PERIOD / 4.0;
     localparam real SETTLE = 2.0;
+    // rail edges after the clock, from the cell models' delays
+    localparam real RAIL_DELAY = 0.46 + 0.17;
+    localparam real DUMP_DELAY = 0.46 + 0.15;
     localparam real PHASE_TOLERANCE = 0.001;
+    // rst_n's release passes two rising edges of the synchronizer
+    localparam int SYNC_EDGES = 2;
 
     localparam int WAIT_PERIODS = 32;
     localparam int TRIAL_PERIODS = 21;
@@ -51,7 +56,8 @@ module tb_calibration;
     logic [4:0] code_in = 5'd0;
     logic cmp = 1'b0;
 
-    wire strobe;
+    wire strobe, window;
+    wire dac1_up_sel, dac1_dn_sel, dac2_up_sel, dac2_dn_sel, calc_up_sel, calc_dn_sel;
     wire dac1_up, dac1_dn, dac1_dump;
     wire dac2_up, dac2_dn, dac2_dump;
     wire calc_up, calc_dn, calc_dump;
@@ -63,6 +69,7 @@ module tb_calibration;
     wire cmp_eq, ref_pre;
 
     okesigma_logic dut (.*);
+    okesigma_rails rails (.*);
 
     int failures = 0;
     bit running = 1'b0;
@@ -77,6 +84,7 @@ module tb_calibration;
     bit origin_set;
     real last_rise = -1.0;
     real last_fall = -1.0;
+    real last_quarter_fall = -1.0;
     int cal_done_period;
     int pulses1, pulses2, pulses_cal;
     int bs_ones, bs_samples;
@@ -110,8 +118,9 @@ module tb_calibration;
     endfunction
 
     // Expected schedule
-    // Periods are counted on the 3T/4 falling edges (strobe low) after rst_n
-    // rises. The first such edge starts period 1, so periods 1 to 32 are the
+    // Periods are counted on the 3T/4 falling edges after the logic leaves
+    // reset, two rising edges after rst_n rises. The first such edge starts
+    // period 1, so periods 1 to 32 are the
     // wait, trial k (0 to 4) takes periods 33 + 21k to 53 + 21k, and the code
     // is loaded with cal_done on the edge that starts period 138. Any time
     // between release and the first 3T/4 edge is period 0 and counts as wait.
@@ -233,19 +242,22 @@ module tb_calibration;
                 origin_set = 1'b1;
             end
             #(SETTLE);
-            if (strobe !== 1'(rise_count % 2)) fail("strobe out of phase");
-            check_one_hot();
+            if (rise_count >= 0) begin
+                if (strobe !== 1'(rise_count % 2 == 1 && int2_rst === 1'b0)) fail("strobe out of phase");
+                check_one_hot();
+            end
         end
     end
 
     always @(negedge clk) begin
         logic sampled;
-        if (running) begin
+        if (running && rise_count >= 0) begin
             last_fall = $realtime;
             sampled = cmp;
             if (rise_count % 2 == 1) begin
+                last_quarter_fall = $realtime;
                 #(SETTLE);
-                if (strobe !== 1'b1) fail("strobe low at T/4");
+                if (strobe !== !int2_rst) fail("strobe at T/4 does not follow int2's reset");
                 if (frame !== 1'b0) fail("frame high after T/4");
                 if (bs !== sampled) fail("bs is not the decision taken at T/4");
                 check_one_hot();
@@ -294,10 +306,18 @@ module tb_calibration;
         end
     endtask
 
-    always @(negedge dac1_dump) check_phase(QUARTER, "DAC1 pulse start");
-    always @(posedge dac1_dump) check_phase(3.0 * QUARTER, "DAC1 pulse end");
-    always @(negedge dac2_dump) check_phase(QUARTER, "DAC2 pulse start");
-    always @(posedge dac2_dump) check_phase(3.0 * QUARTER, "DAC2 pulse end");
+    // Each rail opens and closes a window delay and one gate after the
+    // T/4 and 3T/4 edges, whatever the decision.
+    always @(negedge dac1_dump) check_phase(QUARTER + DUMP_DELAY, "DAC1 pulse start");
+    always @(posedge dac1_dump) check_phase(3.0 * QUARTER + DUMP_DELAY, "DAC1 pulse end");
+    always @(negedge dac2_dump) check_phase(QUARTER + DUMP_DELAY, "DAC2 pulse start");
+    always @(posedge dac2_dump) check_phase(3.0 * QUARTER + DUMP_DELAY, "DAC2 pulse end");
+    always @(negedge calc_dump) check_phase(QUARTER + DUMP_DELAY, "calibration cell pulse start");
+    always @(posedge calc_dump) check_phase(3.0 * QUARTER + DUMP_DELAY, "calibration cell pulse end");
+    always @(posedge dac1_up or posedge dac1_dn or posedge dac2_up or posedge dac2_dn or posedge calc_up or posedge calc_dn)
+        check_phase(QUARTER + RAIL_DELAY, "rail rise");
+    always @(negedge dac1_up or negedge dac1_dn or negedge dac2_up or negedge dac2_dn or negedge calc_up or negedge calc_dn)
+        check_phase(3.0 * QUARTER + RAIL_DELAY, "rail fall");
     always @(posedge frame) check_phase(3.0 * QUARTER, "frame rise");
     always @(negedge frame) check_phase(QUARTER, "frame fall");
     always @(posedge cmp_eq) check_phase(QUARTER, "comparator equalise start");
@@ -305,17 +325,25 @@ module tb_calibration;
     always @(posedge ref_pre) if (running) fail("reference precharge rose outside reset");
 
     // Only falling edges may move the registered outputs
-    wire [25:0] falling_outputs = {dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
-                                   calc_up, calc_dn, calc_dump, int1_rst, int2_rst,
-                                   steer_straight, steer_swap, steer_dump, in_en, code,
-                                   half, bs, frame, cal_done, cmp_eq, ref_pre};
+    wire [17:0] falling_outputs = {window, int1_rst, int2_rst, steer_straight, steer_swap, steer_dump,
+                                   in_en, code, half, bs, frame, cal_done, cmp_eq, ref_pre};
+    wire [5:0] selects = {dac1_up_sel, dac1_dn_sel, dac2_up_sel, dac2_dn_sel, calc_up_sel, calc_dn_sel};
 
     always @(falling_outputs) begin
         if (running && $realtime != last_fall) fail("registered output changed away from a falling clock edge");
     end
 
+    // The selects may move only at T/4, while the delayed window is low
+    always @(selects) begin
+        if (running && $realtime != last_quarter_fall) fail("rail select changed away from the T/4 edge");
+    end
+
     always @(strobe) begin
         if (running && $realtime != last_rise) fail("strobe changed away from a rising clock edge");
+    end
+
+    always @(posedge strobe) begin
+        if (running && int2_rst !== 1'b0) fail("strobe while int2 is in reset");
     end
 
     always @(posedge cal_done) if (running) cal_done_period = period;
@@ -358,6 +386,7 @@ module tb_calibration;
         held_dac1 = group_state(dac1_up, dac1_dn, dac1_dump);
         held_dac2 = group_state(dac2_up, dac2_dn, dac2_dump);
         held_calc = group_state(calc_up, calc_dn, calc_dump);
+        if (running && rise_count >= 0) check_one_hot();
     endtask
 
     always @(clk) begin
@@ -391,7 +420,7 @@ module tb_calibration;
         cmp = 1'b0;
         x1 = 0.0;
         x2 = 0.0;
-        rise_count = 0;
+        rise_count = -SYNC_EDGES;
         period = 0;
         origin_set = 1'b0;
         cal_done_period = 1 << 30;
@@ -405,7 +434,7 @@ module tb_calibration;
         #(SETTLE);
         if ({int1_rst, int2_rst, dac1_dump, dac2_dump, calc_dump, steer_dump} !== 6'b111111 ||
             {dac1_up, dac1_dn, dac2_up, dac2_dn, calc_up, calc_dn, steer_straight, steer_swap} !== 8'd0 ||
-            {in_en, code, half, bs, frame, strobe, cal_done} !== 11'd0)
+            {in_en, code, half, bs, frame, strobe, window, cal_done} !== 12'd0)
             fail("outputs not at their reset values");
 
         @(posedge clk);

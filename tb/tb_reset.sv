@@ -6,7 +6,7 @@ module tb_reset;
 
     localparam real QUARTER = 78.125 / 4.0;
     localparam real SAMPLE_STEP = 0.5;
-    localparam int OUTPUT_COUNT = 27;
+    localparam int OUTPUT_COUNT = 34;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -16,7 +16,8 @@ module tb_reset;
     bit inputs_known = 1'b0;
     int seed = 7919;
 
-    wire strobe;
+    wire strobe, window;
+    wire dac1_up_sel, dac1_dn_sel, dac2_up_sel, dac2_dn_sel, calc_up_sel, calc_dn_sel;
     wire dac1_up, dac1_dn, dac1_dump;
     wire dac2_up, dac2_dn, dac2_dump;
     wire calc_up, calc_dn, calc_dump;
@@ -28,8 +29,10 @@ module tb_reset;
     wire cmp_eq, ref_pre;
 
     okesigma_logic dut (.*);
+    okesigma_rails rails (.*);
 
-    wire [OUTPUT_COUNT-1:0] outputs = {strobe, dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
+    wire [OUTPUT_COUNT-1:0] outputs = {strobe, window, dac1_up_sel, dac1_dn_sel, dac2_up_sel, dac2_dn_sel,
+                                       calc_up_sel, calc_dn_sel, dac1_up, dac1_dn, dac1_dump, dac2_up, dac2_dn, dac2_dump,
                                        calc_up, calc_dn, calc_dump, int1_rst, int2_rst,
                                        steer_straight, steer_swap, steer_dump, in_en, code,
                                        half, bs, frame, cal_done, cmp_eq, ref_pre};

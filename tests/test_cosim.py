@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 VVP = ROOT / "build" / "rtl" / "okesigma_cosim.vvp"
+RAILS = ROOT / "spice" / "okesigma_rails.spice"
 PERIOD_NS = 78.125
 
 
@@ -36,6 +37,7 @@ def smoke(tmp_path_factory):
     (folder / "build" / "rtl").mkdir(parents=True)
     shutil.copy(VVP, folder / "build" / "rtl" / VVP.name)
     shutil.copy(DECK, folder / DECK.name)
+    shutil.copy(RAILS, folder / RAILS.name)
     print("cosim: running the smoke deck", flush=True)
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
@@ -49,8 +51,10 @@ def smoke(tmp_path_factory):
     ("strobe_period_ns", PERIOD_NS, 0.1),
     ("strobe_high_ns", PERIOD_NS / 2, 0.1),
     ("cal_done_period", 33, 0),
-    ("dac1_up_phase_ns", PERIOD_NS / 4, 0.5),
     ("dac1_up_width_ns", PERIOD_NS / 2, 0.1),
+    ("rail_delay_ns", 0.55, 0.25),
+    ("dump_to_up_ns", 0.0, 0.1),
+    ("strobe_max_before_cal_done_v", 0.0, 0.01),
     ("code", 21, 0),
     ("cmp_eq_phase_ns", PERIOD_NS / 4, 0.5),
     ("cmp_eq_width_ns", PERIOD_NS / 2, 0.1),
@@ -63,5 +67,14 @@ def test_smoke_figure(smoke, name, expected, tolerance):
 
 
 def test_precharge_ends_after_release(smoke):
-    # rst_n rises at 100 ns, and the precharge ends at the next falling clock edge
-    assert 100.0 < smoke["ref_pre_fall_ns"] < 100.0 + PERIOD_NS / 2 + 1.0
+    # rst_n rises at 100 ns, passes the synchronizer's two rising edges, and
+    # the precharge ends at the falling edge after them
+    assert 100.0 + PERIOD_NS / 2 < smoke["ref_pre_fall_ns"] < 100.0 + 1.25 * PERIOD_NS + 1.0
+
+
+def test_rail_opens_after_the_window(smoke):
+    # the rail rises a delay cell and a gate after the window, in the period's
+    # first half after T/4
+    phase = smoke["dac1_up_phase_ns"]
+    print(f"cosim: DAC1 rail rises {phase:.3f} ns into the period")
+    assert PERIOD_NS / 4 < phase < PERIOD_NS / 4 + 1.5

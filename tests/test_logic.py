@@ -1,5 +1,6 @@
 """Logic benches in Icarus and synthesis in yosys."""
 
+import json
 import os
 import pathlib
 import re
@@ -8,7 +9,10 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "rtl" / "okesigma_logic.sv"
+RAILS = ROOT / "rtl" / "okesigma_rails.sv"
+CELL_MODELS = ROOT / "tb" / "kit_cell_models.sv"
 WRAPPER = ROOT / "rtl" / "okesigma_cosim.sv"
+TWO_CAPTURES = ROOT / "tests" / "cases" / "two_captures.sv"
 
 
 def tool(name):
@@ -31,7 +35,8 @@ def figure(text, name):
 
 def run_bench(bench, tmp_path):
     image = tmp_path / f"{bench}.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-o", image, ROOT / "tb" / f"{bench}.sv", LOGIC], tmp_path)
+    compiled = run([tool("iverilog"), "-g2012", "-o", image, ROOT / "tb" / f"{bench}.sv", LOGIC, RAILS,
+                    CELL_MODELS], tmp_path)
     print(compiled.stdout + compiled.stderr, flush=True)
     assert compiled.returncode == 0, f"iverilog failed on {bench}"
 
@@ -78,3 +83,61 @@ def test_synthesis(tmp_path):
     flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_DFF\w*", statistics, re.MULTILINE))
     print(f"yosys: {flops} flip-flops, no latches")
     assert flops > 0
+
+
+def synthesized(source, top, tmp_path):
+    # synthesize to yosys's own gates and flops, as JSON
+    env = dict(os.environ, TMPDIR="/tmp")
+    netlist = tmp_path / f"{top}.json"
+    script = f"read_slang {source}; synth -top {top}; write_json {netlist}"
+    result = run([tool("yosys"), "-q", "-p", script], tmp_path, env)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-4000:]
+    return json.loads(netlist.read_text())["modules"][top]
+
+
+def is_flop(cell_type):
+    return "DFF" in cell_type.upper() or "LATCH" in cell_type.upper()
+
+
+def capturing_flops(module, port):
+    """Flops reached from an input port through combinational cells alone."""
+    sinks = {}
+    for name, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"].get(pin) == "input":
+                for bit in bits:
+                    sinks.setdefault(bit, []).append(name)
+    if port not in module["ports"]:
+        raise KeyError(f"no port {port}")
+    frontier = list(module["ports"][port]["bits"])
+    seen_bits = set(frontier)
+    flops = set()
+    while frontier:
+        bit = frontier.pop()
+        for name in sinks.get(bit, []):
+            cell = module["cells"][name]
+            if is_flop(cell["type"]):
+                flops.add(name)
+                continue
+            for pin, bits in cell["connections"].items():
+                if cell["port_directions"].get(pin) == "output":
+                    for out in bits:
+                        if out not in seen_bits:
+                            seen_bits.add(out)
+                            frontier.append(out)
+    return flops
+
+
+def test_capture_count_on_a_known_case(tmp_path):
+    print("yosys: a case with two flops that capture the same input")
+    module = synthesized(TWO_CAPTURES, "two_captures", tmp_path)
+    assert len(capturing_flops(module, "data")) == 2
+    assert len(capturing_flops(module, "enable")) == 1
+
+
+def test_one_flop_captures_the_decision(tmp_path):
+    print("yosys: flops in the fan-out of cmp")
+    module = synthesized(LOGIC, "okesigma_logic", tmp_path)
+    flops = capturing_flops(module, "cmp")
+    print(f"yosys: {len(flops)} flop(s) capture cmp: {sorted(flops)}")
+    assert len(flops) == 1

@@ -69,12 +69,16 @@ def test_known_snr_off_bin(snr_db, cycles, offset):
     assert abs(reading - snr_db) < 0.5
 
 
-def doubled_window(points, single=spectrum.window):
-    return single(points) ** 2
+def doubled_window(points, kind="kaiser", single=spectrum.window):
+    return single(points, kind) ** 2
+
+
+def no_window(points, kind="kaiser"):
+    return np.ones(points)
 
 
 @pytest.mark.parametrize("mutation, name, value", [
-    ("missing window", "window", np.ones),
+    ("missing window", "window", no_window),
     ("doubled window", "window", doubled_window),
     ("DC counted as noise", "DC_BINS", 0),
     ("tone width cut to one bin", "TONE_HALF_WIDTH", 0),
@@ -204,3 +208,52 @@ def test_ideal_loop_sndr(cycles):
           f"SNDR {figures.sndr_db:.2f} dB, THD {figures.thd_db:.2f} dBc")
     assert 75.0 < figures.sndr_db < 90.0
     assert math.isfinite(figures.thd_db)
+
+
+# Short transistor records: 4,096 periods with the tone on bin 3 (9,375 Hz)
+SHORT_POINTS = 4096
+SHORT_CYCLES = 3
+
+
+def short_measure(samples):
+    return measure(samples, SHORT_POINTS, kind=spectrum.SHORT_WINDOW,
+                   tone_half_width=spectrum.SHORT_TONE_HALF_WIDTH, dc_bins=spectrum.SHORT_DC_BINS)
+
+
+def short_sine(snr_db, seed, offset=0.0, third_dbc=None):
+    in_band_fraction = BAND / (SAMPLE_RATE / 2.0)
+    variance = (AMPLITUDE ** 2 / 2.0) / 10.0 ** (snr_db / 10.0) / in_band_fraction
+    phase = 2.0 * np.pi * SHORT_CYCLES * np.arange(SHORT_POINTS) / SHORT_POINTS + 0.4
+    samples = offset + AMPLITUDE * np.sin(phase)
+    if third_dbc is not None:
+        samples += AMPLITUDE * 10.0 ** (third_dbc / 20.0) * np.sin(3.0 * phase + 1.0)
+    return samples + np.random.default_rng(seed).normal(0.0, math.sqrt(variance), SHORT_POINTS)
+
+
+@pytest.mark.parametrize("snr_db, offset", [(60.0, 0.0), (75.0, 0.0), (75.0, 0.05)])
+def test_short_record_known_snr(snr_db, offset):
+    # Average over 64 seeds, because 12 noise bins scatter by about 1.2 dB.
+    ratios = [10.0 ** (-short_measure(short_sine(snr_db, seed, offset)).sndr_db / 10.0) for seed in range(64)]
+    reading = -10.0 * math.log10(np.mean(ratios))
+    print(f"spectrum: 4,096-point record, {snr_db:.0f} dB sine with {offset} DC reads {reading:.2f} dB")
+    assert abs(reading - snr_db) < 0.5
+
+
+def test_short_record_known_third_harmonic():
+    figures = short_measure(short_sine(120.0, 0, third_dbc=-70.0))
+    print(f"spectrum: 4,096-point record, 3rd harmonic at -70 dBc reads {figures.thd_db:.2f} dBc")
+    assert abs(figures.thd_db + 70.0) < 0.5
+    levels = dict(figures.harmonics_dbc)
+    assert sorted(levels) == [2, 3, 4, 5]
+    assert abs(levels[3] + 70.0) < 0.5
+    assert max(levels[2], levels[4], levels[5]) < -100.0
+    assert figures.tone_hz == pytest.approx(9375.0, abs=1.0)
+
+
+def test_short_record_needs_its_own_window():
+    # the default Kaiser lobes do not fit 16 band bins
+    with pytest.raises(ValueError, match="bins"):
+        measure(short_sine(75.0, 0), SHORT_POINTS)
+    with pytest.raises(ValueError, match="window"):
+        measure(short_sine(75.0, 0), SHORT_POINTS, kind="flat", tone_half_width=1, dc_bins=2)
+    print("spectrum: a 4,096-point record fails with the long record's window")

@@ -15,16 +15,16 @@ CAL_PERIODS_MAX = 160
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOGIC_OUTPUTS = [
-    "strobe", "dac1_up", "dac1_dn", "dac1_dump", "dac2_up", "dac2_dn", "dac2_dump",
-    "calc_up", "calc_dn", "calc_dump", "int1_rst", "int2_rst",
+    "strobe", "window", "dac1_up_sel", "dac1_dn_sel", "dac2_up_sel", "dac2_dn_sel",
+    "calc_up_sel", "calc_dn_sel", "int1_rst", "int2_rst",
     "steer_straight", "steer_swap", "steer_dump", "in_en",
     "code4", "code3", "code2", "code1", "code0", "half", "bs", "frame", "cal_done",
     "cmp_eq", "ref_pre",
 ]
 
 CORE_CONTROLS = [
-    "strobe", "dac1_up", "dac1_dn", "dac1_dump", "dac2_up", "dac2_dn", "dac2_dump",
-    "calc_up", "calc_dn", "calc_dump", "int1_rst", "int2_rst",
+    "strobe", "window", "dac1_up_sel", "dac1_dn_sel", "dac2_up_sel", "dac2_dn_sel",
+    "calc_up_sel", "calc_dn_sel", "int1_rst", "int2_rst",
     "steer_straight", "steer_swap", "steer_dump", "in_en",
     "code0", "code1", "code2", "code3", "code4", "half", "cmp_eq", "ref_pre",
 ]
@@ -63,6 +63,7 @@ def includes(settings):
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'okesigma.spice'}",
+        f".include {ROOT / 'spice' / 'okesigma_rails.spice'}",
         f".include {os.path.expandvars(STDCELL)}",
     ])
 
@@ -287,10 +288,10 @@ AC_PORTS = ["x1p", "x1n", "x2p", "x2n", "s2p", "s2n", "o2p", "o2n", "c2p", "c2n"
 
 
 def parked_controls(code, half=True):
-    """Logic levels of conversion between pulses, with every DAC on its dump node."""
+    """Logic levels of conversion between pulses, with the window shut, so every
+    DAC sits on its dump node."""
     levels = {name: False for name in CORE_CONTROLS}
-    levels.update({"dac1_dump": True, "dac2_dump": True, "calc_dump": True,
-                   "steer_straight": True, "in_en": True, "half": half})
+    levels.update({"steer_straight": True, "in_en": True, "half": half})
     for bit in range(5):
         levels[f"code{bit}"] = bool((code >> bit) & 1)
     return levels
@@ -397,13 +398,23 @@ def decision_breakpoints():
     )
 
 
-def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0):
-    # whole circuit with the logic, supplies ramped, input stepped
+def input_sine(peak, frequency):
+    # differential sine of the given peak, from time zero
+    return f"""vdp inp_s cm_s sin(0 {peak / 2:.6g} {frequency:.9g})
+vdn cm_s inn_s sin(0 {peak / 2:.6g} {frequency:.9g})
+rinp inp_s inp 100
+rinn inn_s inn 100
+"""
+
+
+def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0, source=None,
+                   options=OPTIONS):
+    # whole circuit with the logic, supplies ramped, input stepped unless a source is given
     saves = " ".join(f"v({name})" for name in WATCHED) + " i(vdda) i(vddd)"
     return f"""{title}
 {includes(settings)}
 {supplies()}
-{input_steps(steps)}
+{input_steps(steps) if source is None else source}
 {core_instance()}
 {logic_block(cal_en=cal_en, code_in=code_in)}
 {decision_breakpoints()}
@@ -412,7 +423,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set xtrtol={XTRTOL}
-{OPTIONS}
+{options}
 save {saves}
 tran 0.1n {stop:.9g} 0 {MAX_STEP:g}
 rusage all

@@ -21,11 +21,21 @@ KAISER_BETA = 20.0
 TONE_HALF_WIDTH = 8
 DC_BINS = TONE_HALF_WIDTH
 
+# A short transistor record of 4,096 periods holds only 16 bins in the band,
+# too few for the Kaiser window's lobes. Its tone sits on a bin, so a Hann
+# window, whose lobe then spans one bin either side, does with one bin either
+# side of the tone and two at DC.
+SHORT_WINDOW = "hann"
+SHORT_TONE_HALF_WIDTH = 1
+SHORT_DC_BINS = 2
+
 
 class Figures(NamedTuple):
     sndr_db: float
     thd_db: float
     tone_hz: float
+    # (order, dBc) of each harmonic that folds into the band
+    harmonics_dbc: tuple = ()
 
 
 def read_bitstream(path, points=POINTS):
@@ -46,19 +56,23 @@ def read_bitstream(path, points=POINTS):
     return np.array(bits, dtype=np.uint8)
 
 
-def window(points):
-    """Periodic Kaiser window."""
-    return np.kaiser(points + 1, KAISER_BETA)[:-1]
+def window(points, kind="kaiser"):
+    """Periodic Kaiser or Hann window."""
+    if kind == "kaiser":
+        return np.kaiser(points + 1, KAISER_BETA)[:-1]
+    if kind == "hann":
+        return np.hanning(points + 1)[:-1]
+    raise ValueError(f"unknown window {kind!r}")
 
 
-def power_spectrum(samples):
+def power_spectrum(samples, kind="kaiser"):
     """One-sided power of the windowed record, per FFT bin."""
-    return np.abs(np.fft.rfft(samples * window(len(samples)))) ** 2
+    return np.abs(np.fft.rfft(samples * window(len(samples), kind))) ** 2
 
 
-def tone_bins(center, last_bin):
-    low = max(center - TONE_HALF_WIDTH, 0)
-    high = min(center + TONE_HALF_WIDTH, last_bin)
+def tone_bins(center, last_bin, half_width):
+    low = max(center - half_width, 0)
+    high = min(center + half_width, last_bin)
     return set(range(low, high + 1))
 
 
@@ -67,8 +81,11 @@ def fold(frequency_bin, points):
     return points - frequency_bin if frequency_bin > points // 2 else frequency_bin
 
 
-def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
+def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND, kind="kaiser",
+            tone_half_width=None, dc_bins=None):
     """SNDR (dB) and THD (dBc) of the strongest in-band tone in the last `points` samples."""
+    tone_half_width = TONE_HALF_WIDTH if tone_half_width is None else tone_half_width
+    dc_bins = DC_BINS if dc_bins is None else dc_bins
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < points:
         raise ValueError(f"need {points} samples, got {samples.size}")
@@ -76,15 +93,15 @@ def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
         raise ValueError("samples contain NaN or infinity")
 
     # drop start-up settling
-    power = power_spectrum(samples[-points:])
+    power = power_spectrum(samples[-points:], kind)
     band_bin = int(math.floor(band / sample_rate * points))
-    if band_bin <= DC_BINS + TONE_HALF_WIDTH:
+    if band_bin <= dc_bins + tone_half_width:
         raise ValueError(f"band of {band} Hz holds only {band_bin} bins")
 
     # find the tone
-    in_band = np.arange(DC_BINS, band_bin + 1)
+    in_band = np.arange(dc_bins, band_bin + 1)
     peak = int(in_band[np.argmax(power[in_band])])
-    signal = tone_bins(peak, band_bin) - set(range(DC_BINS))
+    signal = tone_bins(peak, band_bin, tone_half_width) - set(range(dc_bins))
     signal_bins = np.array(sorted(signal))
     signal_power = power[signal_bins].sum()
     if signal_power <= 0.0:
@@ -98,11 +115,17 @@ def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
 
     # sum harmonics that fold into the band
     harmonic = set()
+    levels = []
     for order in HARMONICS:
         harmonic_bin = fold(int(round(order * center)), points)
         if harmonic_bin <= band_bin:
-            harmonic |= tone_bins(harmonic_bin, band_bin)
-    harmonic -= signal | set(range(DC_BINS))
+            bins = tone_bins(harmonic_bin, band_bin, tone_half_width) - signal - set(range(dc_bins))
+            harmonic |= bins
+            if bins:
+                order_power = power[sorted(bins)].sum()
+                levels.append((order, 10.0 * math.log10(order_power / signal_power)
+                               if order_power > 0.0 else -math.inf))
+    harmonic -= signal | set(range(dc_bins))
     if not harmonic:
         raise ValueError(f"no harmonic of the tone at {center * sample_rate / points:.1f} Hz "
                          f"falls in the band, so THD is undefined")
@@ -114,12 +137,12 @@ def measure(samples, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
     thd_db = 10.0 * math.log10(harmonic_power / signal_power)
     if not (math.isfinite(sndr_db) and math.isfinite(thd_db)):
         raise ValueError(f"SNDR {sndr_db} dB or THD {thd_db} dBc is not finite")
-    return Figures(sndr_db, thd_db, center * sample_rate / points)
+    return Figures(sndr_db, thd_db, center * sample_rate / points, tuple(levels))
 
 
-def measure_bitstream(bits, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND):
+def measure_bitstream(bits, points=POINTS, sample_rate=SAMPLE_RATE, band=BAND, **analysis):
     """Measure a 0/1 bitstream, mapped to -1/+1."""
-    return measure(2.0 * np.asarray(bits, dtype=float) - 1.0, points, sample_rate, band)
+    return measure(2.0 * np.asarray(bits, dtype=float) - 1.0, points, sample_rate, band, **analysis)
 
 
 def worst_corner(results, higher_is_better=True):

@@ -1,10 +1,11 @@
 okesigma logic through d_cosim, smoke run with the preset code
 
-* Run it from a folder that holds the kit .spiceinit (with PDK=ihp-sg13g2)
-* and build/rtl/okesigma_cosim.vvp.
+* Run it from a folder that holds the kit .spiceinit (with PDK=ihp-sg13g2),
+* build/rtl/okesigma_cosim.vvp and a copy of spice/okesigma_rails.spice.
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
+.include okesigma_rails.spice
 
 .param vdd = 1.2
 .param period = 78.125n
@@ -31,29 +32,33 @@ abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_
 
 * Logic, first node of each vector is its top bit
 alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
-+ [strobe dac1_up dac1_dn dac1_dump dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump
++ [strobe window dac1_up_sel dac1_dn_sel dac2_up_sel dac2_dn_sel calc_up_sel calc_dn_sel
 + int1_rst int2_rst steer_straight steer_swap steer_dump in_en
 + code4 code3 code2 code1 code0 half bs frame cal_done cmp_eq ref_pre] okesigma
 .model okesigma d_cosim simulation="ivlng" sim_args=["build/rtl/okesigma_cosim.vvp"] delay=0.3e-9
 
 * Outputs back to analog
-abridge_out [strobe dac1_up frame cal_done code4 code3 code2 code1 code0 cmp_eq ref_pre]
-+ [strobe_a dac1_up_a frame_a cal_done_a code4_a code3_a code2_a code1_a code0_a cmp_eq_a ref_pre_a] to_analog
+abridge_out [strobe window dac1_up_sel dac1_dn_sel dac2_up_sel dac2_dn_sel calc_up_sel calc_dn_sel
++ frame cal_done code4 code3 code2 code1 code0 cmp_eq ref_pre]
++ [strobe_a window_a dac1_up_sel_a dac1_dn_sel_a dac2_up_sel_a dac2_dn_sel_a calc_up_sel_a calc_dn_sel_a
++ frame_a cal_done_a code4_a code3_a code2_a code1_a code0_a cmp_eq_a ref_pre_a] to_analog
 
-* Kit buffers with a small load
+* Kit rail gates, and kit buffers with a small load
+xrails window_a dac1_up_sel_a dac1_dn_sel_a dac2_up_sel_a dac2_dn_sel_a calc_up_sel_a calc_dn_sel_a
++ dac1_up_b dac1_dn_b dac1_dump_b dac2_up dac2_dn dac2_dump calc_up calc_dn calc_dump vddd 0 okesigma_rails
 xbuf_strobe strobe_b strobe_a vddd 0 sg13g2_buf_2
-xbuf_dac1_up dac1_up_b dac1_up_a vddd 0 sg13g2_buf_2
 xbuf_frame frame_b frame_a vddd 0 sg13g2_buf_2
 xbuf_cal_done cal_done_b cal_done_a vddd 0 sg13g2_buf_2
 cload_strobe strobe_b 0 10f
 cload_dac1_up dac1_up_b 0 10f
+cload_dac1_dump dac1_dump_b 0 10f
 cload_frame frame_b 0 10f
 cload_cal_done cal_done_b 0 10f
 
 .control
 set num_threads=1
-save v(clk_a) v(strobe_b) v(dac1_up_b) v(frame_b) v(cal_done_b) v(code4_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a)
-+ v(cmp_eq_a) v(ref_pre_a)
+save v(clk_a) v(strobe_b) v(dac1_up_b) v(dac1_dn_b) v(dac1_dump_b) v(window_a) v(frame_b) v(cal_done_b)
++ v(code4_a) v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(cmp_eq_a) v(ref_pre_a)
 tran 20p 4u 0 50p
 
 * Preset every result, so a failed measure shows as -1
@@ -65,24 +70,30 @@ let cal_done_rise = -1
 let up_rise = -1
 let up_fall = -1
 let up_before = -1
+let window_rise = -1
+let dump_fall = -1
+let strobe_before = -1
 let code_bits = -1
 let eq_rise = -1
 let eq_fall = -1
 let pre_fall = -1
 let pre_after = -1
 
-meas tran strobe_rise_a when v(strobe_b)=0.6 rise=20
-meas tran strobe_rise_b when v(strobe_b)=0.6 rise=21
-meas tran strobe_fall_b when v(strobe_b)=0.6 fall=21
+meas tran strobe_rise_a when v(strobe_b)=0.6 rise=5
+meas tran strobe_rise_b when v(strobe_b)=0.6 rise=6
+meas tran strobe_fall_b when v(strobe_b)=0.6 fall=6
 meas tran frame_rise when v(frame_b)=0.6 rise=1
 meas tran cal_done_rise when v(cal_done_b)=0.6 rise=1
 meas tran up_rise when v(dac1_up_b)=0.6 rise=1
 meas tran up_fall when v(dac1_up_b)=0.6 fall=1
 meas tran up_before max v(dac1_up_b) from=0 to=2.6u
+meas tran window_rise when v(window_a)=0.6 rise=1 td=$&cal_done_rise
+meas tran dump_fall when v(dac1_dump_b)=0.6 fall=1
+meas tran strobe_before max v(strobe_b) from=0 to=$&cal_done_rise
 meas tran eq_rise when v(cmp_eq_a)=0.6 rise=20
 meas tran eq_fall when v(cmp_eq_a)=0.6 fall=20
 meas tran pre_fall when v(ref_pre_a)=0.6 fall=1
-meas tran pre_after max v(ref_pre_a) from=150n to=4u
+meas tran pre_after max v(ref_pre_a) from=200n to=4u
 meas tran c4 find v(code4_a) at=3.9u
 meas tran c3 find v(code3_a) at=3.9u
 meas tran c2 find v(code2_a) at=3.9u
@@ -99,6 +110,8 @@ let up_phase = up_rise - strobe_rise_a - t * floor((up_rise - strobe_rise_a) / t
 let dac1_up_phase_ns = up_phase * 1e9
 let dac1_up_width_ns = (up_fall - up_rise) * 1e9
 let dac1_up_after_cal_done_ns = (up_rise - cal_done_rise) * 1e9
+let rail_delay_ns = (up_rise - window_rise) * 1e9
+let dump_to_up_ns = (up_rise - dump_fall) * 1e9
 let frame_rise_ns = frame_rise * 1e9
 let cal_done_rise_ns = cal_done_rise * 1e9
 let eq_phase = eq_rise - strobe_rise_a - t * floor((eq_rise - strobe_rise_a) / t)
@@ -115,6 +128,9 @@ echo "dac1_up_max_before_cal_done_v = $&up_before"
 echo "dac1_up_phase_ns = $&dac1_up_phase_ns"
 echo "dac1_up_width_ns = $&dac1_up_width_ns"
 echo "dac1_up_after_cal_done_ns = $&dac1_up_after_cal_done_ns"
+echo "rail_delay_ns = $&rail_delay_ns"
+echo "dump_to_up_ns = $&dump_to_up_ns"
+echo "strobe_max_before_cal_done_v = $&strobe_before"
 echo "code = $&code_bits"
 echo "cmp_eq_phase_ns = $&cmp_eq_phase_ns"
 echo "cmp_eq_width_ns = $&cmp_eq_width_ns"
