@@ -219,7 +219,9 @@ module okesigma_logic (
     // Rail selects
     // They change only at T/4, after the decision flop. The rail gates open
     // them with the window a kit delay cell later, so each rail rises from
-    // zero on the window's edge whatever the previous decision was.
+    // zero on the window's edge whatever the previous decision was. The
+    // window opens only in periods that pulse a DAC, so the delay cell and
+    // the rail gates rest through the wait and the trials' quiet steps.
     always_comb begin
         dac1_up_sel = (kind1 == PULSE_UP) || (kind1 == PULSE_DATA && !decision);
         dac1_dn_sel = (kind1 == PULSE_DN) || (kind1 == PULSE_DATA && decision);
@@ -264,7 +266,7 @@ module okesigma_logic (
             ref_pre <= 1'b0;
             cmp_eq <= 1'b1;
             frame <= 1'b0;
-            window <= 1'b1;
+            window <= (next_kind1 != PULSE_NONE) || (next_kind2 != PULSE_NONE) || (next_kind_cal != PULSE_NONE);
             kind1 <= next_kind1;
             kind2 <= next_kind2;
             kind_cal <= next_kind_cal;
