@@ -36,8 +36,8 @@ row. The right-hand column names the row or run that must show each fix.
        terms of the gain budget.
      - serious
      - A half-LSB element is off during the search and on afterwards, so the
-       code rounds. The bank spans about 0.77 to 1.24 of the typical
-       capacitance.
+       code rounds. The bank spans about 0.77 to 1.32 of the capacitance
+       that gives A1 = 1/8 at tt (trim bench at tt, int1 extracted).
      - ``int1_gain`` at ss_cold and ff_hot.
    * - The search started 1.25 us after reset release, while a 1 us supply
        ramp leaves the bias and reference unsettled, and a wrong MSB is
@@ -107,9 +107,10 @@ row. The right-hand column names the row or run that must show each fix.
        shows as the difference between the calibrated code and the
        small-signal gain.
      - ``int1_gain`` and ``int2_gain`` at every corner and over mismatch.
-       After calibration int1 reads +0.71% at tt, +0.89% at ss_cold,
-       -0.29% at ff_hot and -0.1% to +1.4% over five samples, so the
-       larger post-search capacitor was not added.
+       After calibration int1 reads -0.09% at tt, -0.16% at ss_cold,
+       +0.07% at ff_hot and -0.28% to +0.72% over five samples (CI run of
+       74905cf, int1 extracted), so the larger post-search capacitor was
+       not added.
 
 Review of the first transistor cut
 ----------------------------------

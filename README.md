@@ -88,9 +88,13 @@ open rows and their reasons are listed in `signoff/pending`.
 These were found in runs and left as they are, because every row that
 they touch is met:
 
-- The NMOS switch gates of the DAC driver cross at 0.72 to 1.60 V, below
-  the switch's turn-on, so both NMOS switches are off for about 0.1 ns at
-  each change (skew bench runs on the schematic, driver edge-rate note).
+- Both switch pairs of the DAC driver break before they make, which the
+  driver's sizing did not mean. The NMOS switch gates cross at 0.72 to
+  1.60 V, below the switch's turn-on, so both NMOS switches are off for
+  about 0.1 ns at each change. The PMOS switch gates cross at 0.84 V at tt,
+  while a PMOS switch conducts only below about 0.5 to 0.6 V, so both carry
+  under 10% of the cell current for about 0.09 ns and p1 rises by 0.24 V
+  (skew bench runs on the schematic, driver edge-rate note).
 - The comparator's complementary equaliser device (MEQ2) never conducts at
   the 1.08 V input level, so it cancels only about 15% of MEQ1's charge
   (comparator bench at tt, schematic, 2026-12-22).
@@ -105,8 +109,8 @@ they touch is met:
   1 ms ramp; startup_wait has no mismatch row).
 - Magic's extraction counts int1's gate poly over the channel as
   poly-to-substrate capacitance as well, about 1 pF each on xp, xn and
-  vbp. The bank's lines under the plates make its two upper bits just
-  under 2% heavier. No LEF is made for int1.
+  vbp. The bank's lines under the plates make each of its two upper bits
+  about 0.9% heavier. No LEF is made for int1.
 - The noise aim of 50 uVrms is missed at tt and ff_hot, pulse_skew sits
   within 0.03 ns of its limit at ff_hot and 0.02 ns at the
   ff_slow_passives crossing, and int2's gain misses its 1.5% stretch row.

@@ -13,7 +13,9 @@ largest parts are xp and xn to vss (1.53 pF and 1.34 pF) and vbp to vdda
 rules give poly over a channel the same area capacitance to substrate as
 field poly (34 fF on a 17 um by 20 um finger), on top of the gate charge in
 the transistor model. The bank's lines under the plates add 141 fF from s4
-to xp and 66 fF from s3 to xp, which lift each of the two upper bits by just
-under 2% of its weight.
+to xp and 66 fF from s3 to xp. Bit 4 holds 32 units and bit 3 holds 16, half
+of them in each orientation, and a 17.5 um unit is 462 fF at tt (area and
+fringe from the kit's cap_cmim model), so the lines make the two upper bits
+0.95% and 0.90% heavier.
 
 The figures here come from `signoff run signoff/int1.toml --only drc,lvs,pex,faults` on build/layout/int1.gds and from a copy of that configuration run before the estimates left the schematic, not from a sign-off run.
