@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -37,9 +36,8 @@ def deck(settings, calibration_only=False):
 
 def gain_figures(settings, folder, code):
     # small-signal gain at the found code, half-LSB element on
-    log = bench.run(bench.gain_deck(settings, code), folder, "gain_ac")
-    gain1 = bench.printed_value(log, "a1")
-    gain2 = bench.printed_value(log, "a2")
+    bench.run(bench.gain_deck(settings, code), folder, "gain_ac")
+    gain1, gain2 = bench.deck_gains(folder)
     print(f"modulator: A1 = {gain1:.5f}, A2 = {gain2:.5f} at code {code}", flush=True)
     return {"int1_gain": gain1, "int2_gain": gain2,
             "int1_error_pct": (gain1 / DESIGN_GAIN - 1) * 100,
@@ -72,10 +70,9 @@ exit
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder,
                             capture_output=True, text=True)
     (folder / "logic_power.log").write_text(result.stdout + result.stderr)
-    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or not match:
-        raise bench.BenchError("OpenSTA gave no total power, see logic_power.log")
-    return float(match.group(4))
+    if result.returncode != 0:
+        raise bench.BenchError(f"OpenSTA exited {result.returncode}, see logic_power.log")
+    return bench.opensta_total_power(result.stdout)
 
 
 def main():
@@ -116,8 +113,7 @@ def main():
     idda = bench.time_average(table["time"][conversion], table["idda"][conversion])
     iddd = bench.time_average(table["time"][conversion], table["iddd"][conversion])
     logic = logic_power(folder)
-    analog_mw = idda * vdd * 1e3
-    cells_mw = iddd * vddd * 1e3
+    power = bench.power_figures(idda, vdd, iddd, vddd, logic)
     print(f"modulator: vdda {idda * 1e6:.1f} uA, vddd cells {iddd * 1e6:.1f} uA, "
           f"logic estimate {logic * 1e3:.4f} mW", flush=True)
 
@@ -125,9 +121,7 @@ def main():
                   "error_pos_fs": errors["pos"], "error_neg_fs": errors["neg"],
                   "track_error_fs": bench.track_error(errors["pos"], errors["neg"]),
                   **gain_figures(settings, folder, code),
-                  "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, "analog_mw": analog_mw,
-                  "cells_mw": cells_mw, "logic_estimate_mw": logic * 1e3,
-                  "total_mw": analog_mw + cells_mw + logic * 1e3,
+                  "idda_ua": idda * 1e6, "iddd_ua": iddd * 1e6, **power,
                   "points_per_period": cost["points"] / periods,
                   "iterations_per_period": cost["iterations"] / periods})
 

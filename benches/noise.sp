@@ -76,16 +76,15 @@ hdiff_n diff_mid 0 vcell_n -0.5
 
 .control
 set num_threads=1
+set numdgt=15
 * A shunt on every node keeps the floating bank nodes of off switches defined.
 option rshunt=1e12
 op
-let node = v(x1p)
-let node_n = v(x1n)
-let cell = (i(vcell_p) + i(vcell_n))/2
-let cell_ua = cell*1e6
-echo "int1_node_v = $&node"
-echo "int1_node_n_v = $&node_n"
-echo "dac1_cell_ua = $&cell_ua"
+let int1_node = v(x1p)
+let int1_node_n = v(x1n)
+let cell_p = i(vcell_p)
+let cell_n = i(vcell_n)
+print int1_node int1_node_n cell_p cell_n > noise_values.txt
 
 * The decade grid starts 0.24% below 1 Hz so that it ends exactly on 50 kHz.
 * ngspice integrates between points as a power law, exact for 1/f and white.
@@ -93,37 +92,23 @@ echo "dac1_cell_ua = $&cell_ua"
 * converting front end, input-referred, with each device's total
 noise v(x1p, x1n) vin dec 20 0.99763 50k 1
 setplot noise1
-let top = noise1.frequency[length(noise1.frequency) - 1]
-echo "front_top_hz = $&top"
+let front_top = frequency[length(frequency) - 1]
+print front_top >> noise_values.txt
 setplot noise2
 print all
-let front_uv = inoise_total*1e6
-echo "front_uvrms = $&front_uv"
+let front_total = inoise_total
+print front_total >> noise_values.txt
 
-* reference term from the DAC1 cells' own currents, less their own devices,
-* as a fraction of the cell current times FS (1.0 V)
+* DAC1 cell sum and difference for the reference term
 noise v(cell_sum) vref_src dec 20 0.99763 50k 1
 setplot noise4
 print all
-let common = onoise_total
+let common_total = onoise_total
+print common_total >> noise_values.txt
 noise v(cell_diff) vref_src dec 20 0.99763 50k 1
 setplot noise6
-let own = onoise_total
-let ref_power = noise4.common^2 - own^2
-let ref_uv = sqrt(ref_power)/op1.cell*1.0*1e6
-let own_uv = own/op1.cell*1.0*1e6
-echo "cell_own_uvrms = $&own_uv"
-echo "ref_uvrms = $&ref_uv"
-
-* Print the figure only from a live front end: a dead bias or reference
-* makes less noise, which must not read as a pass.
-let total_uv = sqrt(noise2.front_uv^2 + ref_uv^2)
-let node_ok = (op1.node gt 0.5) & (op1.node lt 1.2)
-let cell_ok = (op1.cell_ua gt 19) & (op1.cell_ua lt 30)
-if node_ok & cell_ok
-  echo "vin_uvrms = $&total_uv"
-else
-  echo "noise: front end not at its operating point, no figure"
-end
+let own_total = onoise_total
+print own_total >> noise_values.txt
+echo "noise: wrote noise_values.txt"
 .endc
 .end

@@ -42,69 +42,11 @@ xcmp vdda vddd 0 o2n o2p icmp_load 0 0 vdda cmp_out comparator
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
 run
-let ibias = i(vcmp)
-let iunit = i(vp1)/32
-let n = length(time)
-let ramp_end = time[n-1] - 20u
-let ib_end = ibias[n-1]
-let iu_end = iunit[n-1]
-
-* errors of both currents against their final values, and of vr against vref
-* The vr term is absolute, so a dead bias or reference reads as a large error
-* although its currents sit still at zero or at the precharge level.
-let ib_err = abs(ibias/ib_end - 1)
-let iu_err = abs(iunit/iu_end - 1)
-let vr_err = abs(v(vr)/v(vref) - 1)
-let err = ib_err
-let k = 0
-let last = -1
-while k < n
-  if iu_err[k] > err[k]
-    let err[k] = iu_err[k]
-  end
-  if vr_err[k] > err[k]
-    let err[k] = vr_err[k]
-  end
-  if err[k] > 0.01
-    let last = k
-  end
-  let k = k + 1
-end
-
-* time from the ramp end to the last sample outside 1%
-let settle = 0
-if last >= 0
-  let settle = time[last] - ramp_end
-end
-if settle < 0
-  let settle = 0
-end
-let settle_us = settle*1e6
-
-* errors at the end of the 32-period wait
-let t_wait = ramp_end + 2.5u
-let k = 0
-while time[k] < t_wait
-  let k = k + 1
-end
-let share = (t_wait - time[k-1])/(time[k] - time[k-1])
-let wait_err = err[k-1] + share*(err[k] - err[k-1])
-let wait_error_pct = wait_err*100
-let bias_wait_pct = 100*(ib_err[k-1] + share*(ib_err[k] - ib_err[k-1]))
-let unit_wait_pct = 100*(iu_err[k-1] + share*(iu_err[k] - iu_err[k-1]))
-let vr_wait_pct = 100*(vr_err[k-1] + share*(vr_err[k] - vr_err[k-1]))
-
-let bias_ua = ib_end*1e6
-let unit_ua = iu_end*1e6
-let vr_end = v(vr)[n-1]
-echo "bias_ua = $&bias_ua"
-echo "unit_ua = $&unit_ua"
-echo "ref_vr_v = $&vr_end"
-echo "bias_wait_pct = $&bias_wait_pct"
-echo "unit_wait_pct = $&unit_wait_pct"
-echo "vr_wait_pct = $&vr_wait_pct"
-echo "wait_error_pct = $&wait_error_pct"
-echo "settle_us = $&settle_us"
+wrdata startup_waves.txt v(vdda) i(vcmp) i(vp1) v(vr) v(vref)
+echo "startup: wrote startup_waves.txt"
 .endc
 .end

@@ -46,23 +46,21 @@ Iac1n 0 x1n dc 0 ac -0.5
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
 * A shunt on every node keeps the floating bank nodes of off switches defined.
 option rshunt=1e12
 op
 let supply = v(vdda)
 set supply_text = "$&supply"
 
-* Keep every result in the const plot, which outlives each sweep's own.
+* Keep the loop's vectors in the const plot, which outlives each sweep's own.
 setplot const
 let high_level = $supply_text
-let period = 78.125e-9
-let design = 1/8
-let gain = vector(32)
-let best_code = -1
-let best_error = 1e9
 let code = 0
 
-* A1 at every code, with the half-LSB element on as after calibration
+* sweep every code, half-LSB element on as after calibration
 while code < 32
   let bits = code
   let bit = 0
@@ -72,42 +70,14 @@ while code < 32
     let bits = floor(bits/2)
     let bit = bit + 1
   end
+  set tag = "$&code"
   ac dec 10 200k 400k
-  * The input resistors leak int1's node, so keep the capacitive part:
-  * 1/|H|^2 = (w^2 C^2 + g^2)/gm^2 is linear in w^2.
-  let h = mag(i(vam_p) - i(vam_n))
-  let last = length(h) - 1
-  let w = 2*pi*real(frequency)
-  let a1 = const.period/sqrt((1/h[last]^2 - 1/h[0]^2)/(w[last]^2 - w[0]^2))
-  set a1_text = "$&a1"
+  wrdata trim_ac_{$tag}.txt i(vam_p) i(vam_n)
   setplot const
-  let gain[code] = $a1_text
-  let error_pct = (gain[code]/design - 1)*100
-  echo "trim: code $&code A1 $a1_text error $&error_pct %"
-  if abs(error_pct) < abs(best_error)
-    let best_error = error_pct
-    let best_code = code
-  end
   destroy all
   let code = code + 1
 end
-
-* A1 must fall at every step of the code, or the bank is miswired
-let steps_falling = 0
-let k = 1
-while k < 32
-  if gain[k] < gain[k-1]
-    let steps_falling = steps_falling + 1
-  end
-  let k = k + 1
-end
-let gain_at_0 = gain[0]
-let gain_at_31 = gain[31]
-echo "steps_falling = $&steps_falling"
-echo "code = $&best_code"
-echo "gain_at_0 = $&gain_at_0"
-echo "gain_at_31 = $&gain_at_31"
-echo "gain_error_pct = $&best_error"
+echo "trim: swept 32 codes"
 .endc
 
 .end

@@ -296,15 +296,68 @@ def parked_controls(code, half=True):
     return levels
 
 
-def gain_lines(name, probe_p, probe_n, low, high):
-    # A = T gm/C from the change of 1/|H|^2 between the sweep's ends
-    return f"""ac dec 10 {low:g} {high:g}
-let h = mag(i({probe_p}) - i({probe_n}))
-let last = length(h) - 1
-let w = 2*pi*real(frequency)
-let {name} = {PERIOD:g} / sqrt((1/h[last]^2 - 1/h[0]^2) / (w[last]^2 - w[0]^2))
-print {name}
+# Differential AC current of the gain decks, 0.5 A into each side in opposite phase
+GAIN_DRIVE = 1.0
+
+
+def gain_lines(output, probe_p, probe_n, low, high):
+    # sweep and write both ammeters' currents for integrator_gain
+    return f"""ac dec 10 {low / 1e3:g}k {high / 1e3:g}k
+wrdata {output} i({probe_p}) i({probe_n})
 """
+
+
+def read_ac(path, probes):
+    # read a wrdata file of complex vectors written with wr_singlescale and wr_vecnames
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no data")
+    header = lines[0].split()
+    expected = ["frequency"] + [f"i({probe})" for probe in probes for _ in range(2)]
+    if header != expected:
+        raise BenchError(f"{path} has columns {header}, expected {expected}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} has {data.shape} values for {len(header)} columns, or holds NaN")
+    currents = {probe: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, probe in enumerate(probes)}
+    return data[:, 0], currents
+
+
+def integrator_gain(frequency, output, drive, period=PERIOD):
+    """A = T gm/C of an integrator from its output current at the first and last
+    frequency of a sweep, for an input current of amplitude drive.
+
+    A leak g at the integrator's node makes 1/|H|^2 = (w^2 C^2 + g^2)/gm^2,
+    which is linear in w^2, so its slope gives C/gm whatever g is.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(output)) / abs(drive)
+    if frequency.shape != magnitude.shape or frequency.size < 2:
+        raise BenchError(f"need two or more points, got {frequency.shape} and {magnitude.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise BenchError("the sweep holds NaN or infinity")
+    if np.any(magnitude <= 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError("the sweep has a zero response or frequencies that do not rise")
+    omega = 2 * np.pi * frequency
+    slope = (1 / magnitude[-1] ** 2 - 1 / magnitude[0] ** 2) / (omega[-1] ** 2 - omega[0] ** 2)
+    if not slope > 0:
+        raise BenchError("1/|H|^2 does not rise with frequency, so the response is no integrator's")
+    return float(period / np.sqrt(slope))
+
+
+def gain_from_file(path, probe_p, probe_n, drive=GAIN_DRIVE):
+    # integrator gain from a file that gain_lines wrote
+    frequency, currents = read_ac(path, [probe_p, probe_n])
+    return integrator_gain(frequency, currents[probe_p] - currents[probe_n], drive)
+
+
+GAIN_FILES = ("gain_int1.txt", "gain_int2.txt")
 
 
 def gain_deck(settings, code, low=200e3, high=400e3):
@@ -344,6 +397,9 @@ iac2n 0 x2n dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
 * A shunt on every node keeps the floating bank nodes of off switches defined.
 option rshunt=1e12
 op
@@ -351,28 +407,106 @@ let node1 = v(x1p)
 let node2 = v(x2p)
 echo "int1_node_v = $&node1"
 echo "int2_node_v = $&node2"
-* The input resistors leak int1's node, so take two frequencies and keep
-* the capacitive part: 1/|H|^2 = (w^2 C^2 + g^2)/gm^2 is linear in w^2.
-{gain_lines("a1", "vam_p", "vam_n", low, high)}alter @iac1p[acmag] = 0
+* The input resistors leak int1's node, so integrator_gain takes two
+* frequencies and keeps the capacitive part.
+{gain_lines(GAIN_FILES[0], "vam_p", "vam_n", low, high)}alter @iac1p[acmag] = 0
 alter @iac1n[acmag] = 0
 alter @iac2p[acmag] = 0.5
 alter @iac2n[acmag] = 0.5
 alter @iac2n[acphase] = 180
-{gain_lines("a2", "vac_p", "vac_n", low, high)}.endc
+{gain_lines(GAIN_FILES[1], "vac_p", "vac_n", low, high)}.endc
 .end
 """
 
 
-def printed_value(text, name):
-    # the value of a "name = value" line of an ngspice log
-    for line in text.splitlines():
+def deck_gains(folder):
+    # A1 and A2 from the files that gain_deck wrote
+    folder = pathlib.Path(folder)
+    return (gain_from_file(folder / GAIN_FILES[0], "vam_p", "vam_n"),
+            gain_from_file(folder / GAIN_FILES[1], "vac_p", "vac_n"))
+
+
+def read_values(path, names):
+    # read "name = value" lines that an ngspice print wrote, each name exactly once
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    found = {}
+    for line in path.read_text().splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            try:
-                return float(parts[1].split()[0].rstrip(","))
-            except (IndexError, ValueError) as error:
-                raise BenchError(f"{name} is printed as {parts[1].strip()!r}") from error
-    raise BenchError(f"{name} not printed")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if name in found:
+            raise BenchError(f"{path} gives {name} twice")
+        try:
+            found[name] = float(parts[1].strip())
+        except ValueError as error:
+            raise BenchError(f"{path} gives {name} as {parts[1].strip()!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path} gives no " + ", ".join(missing))
+    values = {name: found[name] for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError(f"{path} holds NaN or infinity")
+    return values
+
+
+POWER_COLUMNS = ["Group", "Internal", "Switching", "Leakage", "Total"]
+POWER_GROUPS = ["Sequential", "Combinational", "Clock", "Macro", "Pad"]
+
+
+def opensta_total_power(report):
+    """Total power in watts from OpenSTA's report_power.
+
+    The parts of the Total row must add up to its total, and the group rows
+    to the Total row, within the three digits that the report prints.
+    """
+    lines = report.splitlines()
+    header = [k for k, line in enumerate(lines) if line.split()[:5] == POWER_COLUMNS]
+    if len(header) != 1 or header[0] + 1 >= len(lines) or "(Watts)" not in lines[header[0] + 1]:
+        raise BenchError("the power report has no single header in watts")
+
+    # read the group rows and the Total row
+    rows = {}
+    for line in lines[header[0] + 2:]:
+        fields = line.split()
+        if not fields or fields[0] not in POWER_GROUPS + ["Total"]:
+            continue
+        if fields[0] in rows:
+            raise BenchError(f"the power report has two {fields[0]} rows")
+        try:
+            values = np.array([float(value) for value in fields[1:5]])
+        except ValueError as error:
+            raise BenchError(f"the power report's {fields[0]} row is garbled: {line!r}") from error
+        if values.size != 4 or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise BenchError(f"the power report's {fields[0]} row is garbled: {line!r}")
+        rows[fields[0]] = values
+    missing = [name for name in POWER_GROUPS + ["Total"] if name not in rows]
+    if missing:
+        raise BenchError("the power report has no " + ", ".join(missing) + " row")
+
+    # check the sums
+    total = rows["Total"]
+    groups = sum(rows[name] for name in POWER_GROUPS)
+    tolerance = 0.01 * total[3] + 1e-12
+    if abs(total[:3].sum() - total[3]) > tolerance or np.any(np.abs(groups - total) > tolerance):
+        raise BenchError("the power report's rows do not add up to its Total row")
+    return float(total[3])
+
+
+def power_figures(analog_current, analog_supply, cells_current, logic_supply, logic_power):
+    # power of both supplies in mW, from average currents in A, supplies in V and the logic estimate in W
+    values = [analog_current, analog_supply, cells_current, logic_supply, logic_power]
+    if not all(np.isfinite(value) for value in values):
+        raise BenchError("a current, supply or power is NaN or infinite")
+    if min(analog_current, analog_supply, cells_current, logic_supply) <= 0 or logic_power < 0:
+        raise BenchError("a supply current or voltage is not positive: a probe is reversed")
+    analog = analog_current * analog_supply * 1e3
+    cells = cells_current * logic_supply * 1e3
+    logic = logic_power * 1e3
+    return {"analog_mw": analog, "cells_mw": cells, "logic_estimate_mw": logic,
+            "total_mw": analog + cells + logic}
 
 
 # Whole-circuit transient options. This line overrides the [spice] options,
