@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,6 +12,17 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 from okesigma import bench, pulses  # noqa: E402
 
 MARGIN = 5e-9
+
+
+def analysis_start(log):
+    # the deck's one "analysis_start_s = value" line
+    found = re.findall(r"^analysis_start_s = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise pulses.PulseError(f"the log gives analysis_start_s {len(found)} times, once expected")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise pulses.PulseError(f"analysis_start_s is {found[0]!r}") from error
 
 
 def figures(table, start, period):
@@ -51,8 +63,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     print("skew_post: reading the DAC1 currents", flush=True)
     try:
-        log = (folder / "run.log").read_text(errors="replace")
-        start = bench.printed_value(log, "analysis_start_s")
+        start = analysis_start((folder / "run.log").read_text(errors="replace"))
         table = bench.read_table(folder / "skew.txt", ["dac_p", "dac_n"])
         values = figures(table, start, bench.PERIOD)
     except (bench.BenchError, pulses.PulseError, OSError) as error:

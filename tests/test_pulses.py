@@ -129,3 +129,12 @@ def test_skew_post_figures_on_a_known_train():
     assert values["dac1_source_ua"] == pytest.approx(24.0, rel=1e-6)
     mean_extra = np.mean(extra) * 1e9
     assert values["charge_skew_ns"] == pytest.approx(mean_extra, abs=1e-4)
+
+
+def test_skew_post_reads_the_start_once():
+    print("skew_post: the analysis start is read from its one log line")
+    post = load_post()
+    assert post.analysis_start("x = 1\nanalysis_start_s = 3.984375e-06\nDRAM = 2 MB\n") == pytest.approx(3.984375e-6)
+    for log in ("", "analysis_start_s = 1e-6\nanalysis_start_s = 2e-6\n", "analysis_start_s = nan1\n"):
+        with pytest.raises(pulses.PulseError):
+            post.analysis_start(log)
