@@ -45,7 +45,7 @@ Vcode_hi code_hi 0 {vdd}
 *  9 -1u, +50n (-1u), -50n, +20u (+1u), -20u, -1u, +50n,
 * 16 +20u (+1u), -1u, +50n, -20u (-1u), +1u, -50n, +20u, -50n, -20u, +50n,
 * 26 -1u, +50n, +1u, -50n, -1u, +5u, +1u, -5u,
-* 34 then -150n to +150n in 20n steps.
+* 34 then -120n to +120n in 10n steps.
 * Decision 17 is a -1u period straight after +20u, 18 is +50n after -1u,
 * 23 and 25 give the memory left by a 20u period of either sign, and 27, 29,
 * 31 and 33 give the regeneration time constant.
@@ -61,12 +61,15 @@ Iinp 0 inp PWL(0 0 19.5312n 0n 58.5938n 500n 97.6562n 500n 136.7188n -500n 175.7
 + 1894.5312n -10000n 1933.5938n 25n 1972.6562n 25n 2011.7188n -500n 2050.7812n -500n
 + 2089.8438n 25n 2128.9062n 25n 2167.9688n 500n 2207.0312n 500n 2246.0938n -25n 2285.1562n -25n
 + 2324.2188n -500n 2363.2812n -500n 2402.3438n 2500n 2441.4062n 2500n 2480.4688n 500n
-+ 2519.5312n 500n 2558.5938n -2500n 2597.6562n -2500n 2636.7188n -75n 2675.7812n -75n
-+ 2714.8438n -65n 2753.9062n -65n 2792.9688n -55n 2832.0312n -55n 2871.0938n -45n 2910.1562n -45n
-+ 2949.2188n -35n 2988.2812n -35n 3027.3438n -25n 3066.4062n -25n 3105.4688n -15n 3144.5312n -15n
-+ 3183.5938n -5n 3222.6562n -5n 3261.7188n 5n 3300.7812n 5n 3339.8438n 15n 3378.9062n 15n
-+ 3417.9688n 25n 3457.0312n 25n 3496.0938n 35n 3535.1562n 35n 3574.2188n 45n 3613.2812n 45n
-+ 3652.3438n 55n 3691.4062n 55n 3730.4688n 65n 3769.5312n 65n 3808.5938n 75n)
++ 2519.5312n 500n 2558.5938n -2500n 2597.6562n -2500n 2636.7188n -60n 2675.7812n -60n
++ 2714.8438n -55n 2753.9062n -55n 2792.9688n -50n 2832.0312n -50n 2871.0938n -45n 2910.1562n -45n
++ 2949.2188n -40n 2988.2812n -40n 3027.3438n -35n 3066.4062n -35n 3105.4688n -30n 3144.5312n -30n
++ 3183.5938n -25n 3222.6562n -25n 3261.7188n -20n 3300.7812n -20n 3339.8438n -15n 3378.9062n -15n
++ 3417.9688n -10n 3457.0312n -10n 3496.0938n -5n 3535.1562n -5n 3574.2188n 0n 3613.2812n 0n
++ 3652.3438n 5n 3691.4062n 5n 3730.4688n 10n 3769.5312n 10n 3808.5938n 15n 3847.6562n 15n
++ 3886.7188n 20n 3925.7812n 20n 3964.8438n 25n 4003.9062n 25n 4042.9688n 30n 4082.0312n 30n
++ 4121.0938n 35n 4160.1562n 35n 4199.2188n 40n 4238.2812n 40n 4277.3438n 45n 4316.4062n 45n
++ 4355.4688n 50n 4394.5312n 50n 4433.5938n 55n 4472.6562n 55n 4511.7188n 60n)
 Iinn 0 inn PWL(0 0 19.5312n 0n 58.5938n -500n 97.6562n -500n 136.7188n 500n 175.7812n 500n 214.8438n 975n
 + 253.9062n 975n 292.9688n 1025n 332.0312n 1025n 371.0938n -10000n 410.1562n -10000n
 + 449.2188n -500n 488.2812n -500n 527.3438n -500n 566.4062n -500n 605.4688n 10000n
@@ -79,12 +82,15 @@ Iinn 0 inn PWL(0 0 19.5312n 0n 58.5938n -500n 97.6562n -500n 136.7188n 500n 175.
 + 1855.4688n 10000n 1894.5312n 10000n 1933.5938n -25n 1972.6562n -25n 2011.7188n 500n
 + 2050.7812n 500n 2089.8438n -25n 2128.9062n -25n 2167.9688n -500n 2207.0312n -500n 2246.0938n 25n
 + 2285.1562n 25n 2324.2188n 500n 2363.2812n 500n 2402.3438n -2500n 2441.4062n -2500n
-+ 2480.4688n -500n 2519.5312n -500n 2558.5938n 2500n 2597.6562n 2500n 2636.7188n 75n
-+ 2675.7812n 75n 2714.8438n 65n 2753.9062n 65n 2792.9688n 55n 2832.0312n 55n 2871.0938n 45n
-+ 2910.1562n 45n 2949.2188n 35n 2988.2812n 35n 3027.3438n 25n 3066.4062n 25n 3105.4688n 15n
-+ 3144.5312n 15n 3183.5938n 5n 3222.6562n 5n 3261.7188n -5n 3300.7812n -5n 3339.8438n -15n
-+ 3378.9062n -15n 3417.9688n -25n 3457.0312n -25n 3496.0938n -35n 3535.1562n -35n 3574.2188n -45n
-+ 3613.2812n -45n 3652.3438n -55n 3691.4062n -55n 3730.4688n -65n 3769.5312n -65n 3808.5938n -75n)
++ 2480.4688n -500n 2519.5312n -500n 2558.5938n 2500n 2597.6562n 2500n 2636.7188n 60n
++ 2675.7812n 60n 2714.8438n 55n 2753.9062n 55n 2792.9688n 50n 2832.0312n 50n 2871.0938n 45n
++ 2910.1562n 45n 2949.2188n 40n 2988.2812n 40n 3027.3438n 35n 3066.4062n 35n 3105.4688n 30n
++ 3144.5312n 30n 3183.5938n 25n 3222.6562n 25n 3261.7188n 20n 3300.7812n 20n 3339.8438n 15n
++ 3378.9062n 15n 3417.9688n 10n 3457.0312n 10n 3496.0938n 5n 3535.1562n 5n 3574.2188n 0n
++ 3613.2812n 0n 3652.3438n -5n 3691.4062n -5n 3730.4688n -10n 3769.5312n -10n 3808.5938n -15n
++ 3847.6562n -15n 3886.7188n -20n 3925.7812n -20n 3964.8438n -25n 4003.9062n -25n 4042.9688n -30n
++ 4082.0312n -30n 4121.0938n -35n 4160.1562n -35n 4199.2188n -40n 4238.2812n -40n 4277.3438n -45n
++ 4316.4062n -45n 4355.4688n -50n 4394.5312n -50n 4433.5938n -55n 4472.6562n -55n 4511.7188n -60n)
 
 * comparator into the capture flop on the falling clock
 Xcmp vdda_cmp vddd_cmp 0 inp inn icmp strobe eq eq_n out comparator
@@ -99,13 +105,13 @@ Cfilter decision_d 0 50f
 set num_threads=1
 save v(vdda) v(vddd) v(vddd_cmp) v(strobe) v(eq) v(inp) v(inn) i(Vcmp_a) i(Vcmp_d)
 save v(clk) v(clk_n) v(out) v(decision_d) v(decision)
-save v(xcmp.hold) v(xcmp.hold_n) v(xcmp.h_up) v(xcmp.hn_up)
+save v(xcmp.hold) v(xcmp.hold_n)
 save v(strobe_logic) v(xls_strobe.in_b) v(eq_logic) v(xls_eq.in_b)
-echo "comparator: transient over 50 periods"
+echo "comparator: transient over 59 periods"
 * At the configuration's block options (reltol 1e-3) a 2 ns step limit, as in
 * the whole-circuit benches, moves the delay by up to 4 ns and flips 50 nA
 * decisions; 0.2 ns is within 0.3 ns of 0.1 ns at every corner.
-tran 0.1n 3906.25n 0 0.2n
+tran 0.1n 4609.375n 0 0.2n
 rusage all
 
 * write the clocks, the decision path and every lv terminal for the post script
@@ -113,13 +119,13 @@ echo "comparator: writing comparator_waves.txt"
 set wr_singlescale
 set wr_vecnames
 wrdata comparator_waves.txt v(clk) v(clk_n) v(strobe) v(out) v(decision_d) v(decision)
-+ v(vddd) v(vddd_cmp) v(xcmp.hold) v(xcmp.hold_n) v(xcmp.h_up) v(xcmp.hn_up)
++ v(vddd) v(vddd_cmp) v(xcmp.hold) v(xcmp.hold_n)
 + v(strobe_logic) v(xls_strobe.in_b) v(eq_logic) v(xls_eq.in_b)
 
 let period = 78.125e-9
 let half_a = v(vdda)[0]/2
 let decisions = 33
-let steps = 16
+let steps = 25
 let input_diff = v(inp) - v(inn)
 let diff_at = vector(decisions + steps)
 
@@ -144,15 +150,15 @@ end
 
 * memory of a 20 uA period: the input difference at the strobe after +20u
 * (decision 23, -50n) and after -20u (decision 25, +50n), against the same
-* inputs in the staircase (decisions 39 and 44), referred to the input by the
+* inputs in the staircase (decisions 41 and 51), referred to the input by the
 * staircase's slope between them
-let slope = (diff_at[43] - diff_at[38])/100e-9
+let slope = (diff_at[50] - diff_at[40])/100e-9
 if slope le 0
   echo "comparator: staircase slope not positive"
   quit 1
 end
-let memory_a = abs(diff_at[22] - diff_at[38])/slope
-let memory_b = abs(diff_at[24] - diff_at[43])/slope
+let memory_a = abs(diff_at[22] - diff_at[40])/slope
+let memory_b = abs(diff_at[24] - diff_at[50])/slope
 let memory_na = 1e9*memory_a
 if memory_b gt memory_a
   let memory_na = 1e9*memory_b

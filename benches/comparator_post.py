@@ -27,8 +27,8 @@ CASES = [
     (-20000, 0), (50, 0),
     (-1000, 0), (50, 0), (1000, 0), (-50, 0), (-1000, 0), (5000, 0), (1000, 0), (-5000, 0),
 ]
-STAIRCASE = [(-150 + 20 * step, 0) for step in range(16)]
-STAIRCASE_STEP_NA = 20
+STAIRCASE = [(-120 + 10 * step, 0) for step in range(25)]
+STAIRCASE_STEP_NA = 10
 
 # Decisions after an opposite 1 uA period, for the regeneration time constant
 SMALL_DECISIONS = (27, 29)

@@ -216,15 +216,16 @@ def test_time_constant_known_answer():
 
 def test_threshold_known_answer():
     staircase = [(-150 + 20 * step, 0) for step in range(16)]
-    assert post.threshold_na([0] * 8 + [1] * 8, staircase) == pytest.approx(0)
-    assert post.threshold_na([0] * 9 + [1] * 7, staircase) == pytest.approx(20)
-    assert post.threshold_na([0] * 3 + [1] * 13, staircase) == pytest.approx(-100)
+    assert post.threshold_na([0] * 8 + [1] * 8, staircase, 20) == pytest.approx(0)
+    assert post.threshold_na([0] * 9 + [1] * 7, staircase, 20) == pytest.approx(20)
+    assert post.threshold_na([0] * 3 + [1] * 13, staircase, 20) == pytest.approx(-100)
+    assert post.threshold_na([0] * 13 + [1] * 12, post.STAIRCASE) == pytest.approx(5)
     with pytest.raises(post.MeasureError):
-        post.threshold_na([0] * 8 + [1, 0] + [1] * 6, staircase)
+        post.threshold_na([0] * 8 + [1, 0] + [1] * 6, staircase, 20)
     with pytest.raises(post.MeasureError):
-        post.threshold_na([1] * 8 + [0] * 8, staircase)
+        post.threshold_na([1] * 8 + [0] * 8, staircase, 20)
     with pytest.raises(post.MeasureError):
-        post.threshold_na([0] * 8 + [1] * 7, staircase)
+        post.threshold_na([0] * 8 + [1] * 7, staircase, 20)
 
 
 # Waveform file

@@ -111,13 +111,13 @@ C {lab_pin.sym} 1160 1070 3 0 {name=l59 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1160 1040 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {as MF1} 1240 1020 0 0 0.2 0.2 {}
 T {latch} -40 1190 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1300 0 0 {name=ML1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1300 0 0 {name=ML1 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1330 3 0 {name=l61 sig_type=std_logic lab=x}
 C {lab_pin.sym} 80 1300 0 0 {name=l62 sig_type=std_logic lab=y}
 C {lab_pin.sym} 120 1270 1 0 {name=l63 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 1300 0 1 {name=l64 sig_type=std_logic lab=vdda}
-T {W/L=4 regenerates fast, area for 3 mV mismatch} 200 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1300 0 0 {name=ML2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4 um2 sets the latch share of the offset, two fingers halve the drain on x; off while precharged, up to 11.5 uA as it regenerates at ss_cold} 200 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1300 0 0 {name=ML2 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1330 3 0 {name=l65 sig_type=std_logic lab=y}
 C {lab_pin.sym} 600 1300 0 0 {name=l66 sig_type=std_logic lab=x}
 C {lab_pin.sym} 640 1270 1 0 {name=l67 sig_type=std_logic lab=vdda}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 640 1590 3 0 {name=l83 sig_type=std_logic lab=y}
 C {lab_pin.sym} 640 1560 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {as MK1} 720 1540 0 0 0.2 0.2 {}
 T {decision detectors} -40 1710 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1820 0 0 {name=MT1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1820 0 0 {name=MT1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1850 3 0 {name=l85 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 80 1820 0 0 {name=l86 sig_type=std_logic lab=x}
 C {lab_pin.sym} 120 1790 1 0 {name=l87 sig_type=std_logic lab=y}
 C {lab_pin.sym} 120 1820 0 1 {name=l88 sig_type=std_logic lab=vdda}
-T {on only once y exceeds x by a threshold} 200 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1820 0 0 {name=MT2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {on once y exceeds x by a PMOS threshold; 1u wide, 6.5 uA into x_lost as the hold latch flips at ss_cold} 200 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1820 0 0 {name=MT2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1850 3 0 {name=l89 sig_type=std_logic lab=y_lost}
 C {lab_pin.sym} 600 1820 0 0 {name=l90 sig_type=std_logic lab=y}
 C {lab_pin.sym} 640 1790 1 0 {name=l91 sig_type=std_logic lab=x}
@@ -185,35 +185,35 @@ C {lab_pin.sym} 640 2050 1 0 {name=l105 sig_type=std_logic lab=strobe_n}
 C {lab_pin.sym} 600 2080 0 0 {name=l106 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 640 2110 3 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2080 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {down-shifter into a vddd latch without ratioed set} -40 2230 0 0 0.4 0.4 {}
+T {down-shifter into a vddd hold latch set from both sides} -40 2230 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2340 0 0 {name=MH1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2310 1 0 {name=l109 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 80 2340 0 0 {name=l110 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 120 2370 3 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2340 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {sets the latch while MC1 cuts the pull-up of hold_n, so nothing fights it} 200 2320 0 0 0.2 0.2 {}
+T {gate at vdda overpowers the keeper: MH2 sank 26 uA against 12 uA from MQ1 as hold fell at ss_cold, 36 against 24 uA at ff_hot} 200 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 2340 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2310 1 0 {name=l113 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 600 2340 0 0 {name=l114 sig_type=std_logic lab=y_lost}
 C {lab_pin.sym} 640 2370 3 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2340 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {as MH1} 720 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2340 0 0 {name=MQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2340 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 2370 3 0 {name=l117 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1120 2340 0 0 {name=l118 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 1160 2310 1 0 {name=l119 sig_type=std_logic lab=h_up}
+C {lab_pin.sym} 1160 2310 1 0 {name=l119 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1160 2340 0 1 {name=l120 sig_type=std_logic lab=vddd}
-T {keeper, in series with MC2} 1240 2320 0 0 0.2 0.2 {}
+T {narrow keeper on vddd, so no thin-oxide terminal floats} 1240 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 2340 0 0 {name=MQ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2310 1 0 {name=l121 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1640 2340 0 0 {name=l122 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 1680 2370 3 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 2340 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {} -40 2490 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2600 0 0 {name=MQ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2600 0 0 {name=MQ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2630 3 0 {name=l125 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 80 2600 0 0 {name=l126 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 120 2570 1 0 {name=l127 sig_type=std_logic lab=hn_up}
+C {lab_pin.sym} 120 2570 1 0 {name=l127 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 120 2600 0 1 {name=l128 sig_type=std_logic lab=vddd}
 T {as MQ1} 200 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 2600 0 0 {name=MQ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -281,19 +281,13 @@ C {lab_pin.sym} 1180 3070 3 0 {name=l170 sig_type=std_logic lab=vss}
 C {capa.sym} 1360 3040 0 0 {name=Cw16 m=1 value=3f}
 C {lab_pin.sym} 1360 3010 1 0 {name=l171 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1360 3070 3 0 {name=l172 sig_type=std_logic lab=vss}
-T {input equaliser, on from T/4 to 3T/4 after the decision is captured} -40 3250 0 0 0.4 0.4 {}
+T {input equaliser, on from T/4 to 3T/4 after the decision is captured; eq_n is not used, because a PMOS complement stayed off at the end of every window} -40 3250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3360 0 0 {name=MEQ1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3330 1 0 {name=ln1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 3360 0 0 {name=ln2 sig_type=std_logic lab=eq}
 C {lab_pin.sym} 120 3390 3 0 {name=ln3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 3360 0 1 {name=ln4 sig_type=std_logic lab=vss}
 T {shorts the input diode nodes, so no period leaves memory} 200 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 3360 0 0 {name=MEQ2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3390 3 0 {name=ln5 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 600 3360 0 0 {name=ln6 sig_type=std_logic lab=eq_n}
-C {lab_pin.sym} 640 3330 1 0 {name=ln7 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 640 3360 0 1 {name=ln8 sig_type=std_logic lab=vdda}
-T {complement, stays off at the 1.08 V input level and cancels only about 15% of the MEQ1 charge} 720 3340 0 0 0.2 0.2 {}
 T {detector keepers, cross-coupled} -40 3510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3620 0 0 {name=MT5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3590 1 0 {name=ln9 sig_type=std_logic lab=x_lost}
@@ -307,22 +301,16 @@ C {lab_pin.sym} 600 3620 0 0 {name=ln14 sig_type=std_logic lab=x_lost}
 C {lab_pin.sym} 640 3650 3 0 {name=ln15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 3620 0 1 {name=ln16 sig_type=std_logic lab=vss}
 T {as MT5} 720 3600 0 0 0.2 0.2 {}
-T {hold latch pull-up cut-offs} -40 3770 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 3880 0 0 {name=MC1 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3910 3 0 {name=ln17 sig_type=std_logic lab=hn_up}
-C {lab_pin.sym} 80 3880 0 0 {name=ln18 sig_type=std_logic lab=x_lost}
-C {lab_pin.sym} 120 3850 1 0 {name=ln19 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 120 3880 0 1 {name=ln20 sig_type=std_logic lab=vddd}
-T {off while x_lost sets, so MH1 meets no pull-up} 200 3860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 3880 0 0 {name=MC2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3910 3 0 {name=ln21 sig_type=std_logic lab=h_up}
-C {lab_pin.sym} 600 3880 0 0 {name=ln22 sig_type=std_logic lab=y_lost}
-C {lab_pin.sym} 640 3850 1 0 {name=ln23 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 640 3880 0 1 {name=ln24 sig_type=std_logic lab=vddd}
-T {as MC1 for MH2} 720 3860 0 0 0.2 0.2 {}
-C {capa.sym} 1180 3880 0 0 {name=Cw17 m=1 value=1f}
-C {lab_pin.sym} 1180 3850 1 0 {name=ln25 sig_type=std_logic lab=hn_up}
-C {lab_pin.sym} 1180 3910 3 0 {name=ln26 sig_type=std_logic lab=vss}
-C {capa.sym} 1360 3880 0 0 {name=Cw18 m=1 value=1f}
-C {lab_pin.sym} 1360 3850 1 0 {name=ln27 sig_type=std_logic lab=h_up}
-C {lab_pin.sym} 1360 3910 3 0 {name=ln28 sig_type=std_logic lab=vss}
+T {hold latch set pull-ups} -40 3770 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3880 0 0 {name=MU1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3850 1 0 {name=ln17 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 80 3880 0 0 {name=ln18 sig_type=std_logic lab=y_lost}
+C {lab_pin.sym} 120 3910 3 0 {name=ln19 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 120 3880 0 1 {name=ln20 sig_type=std_logic lab=vss}
+T {pulls hold_n up as MH2 pulls hold down (7.6 uA at ss_cold); drain on vddd, so the gate kick cannot lift hold_n above the supply} 200 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 3880 0 0 {name=MU2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3850 1 0 {name=ln21 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 600 3880 0 0 {name=ln22 sig_type=std_logic lab=x_lost}
+C {lab_pin.sym} 640 3910 3 0 {name=ln23 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 640 3880 0 1 {name=ln24 sig_type=std_logic lab=vss}
+T {as MU1 for hold} 720 3860 0 0 0.2 0.2 {}
