@@ -27,7 +27,7 @@ grows from 1.0% to about 1.4% at 3 sigma, and the gain budget then sums to
 about 3.3% against the 3% limit.
 
 Five of the 48 sample runs (two previous, three revised) stopped with
-"timestep too small" about 15.6 ns after a launch edge, while a decision
+"timestep too small" 15.4 to 18.9 ns after a launch edge, while a decision
 close to the threshold regenerated late. They are left out of the table.
 The same stop can come in any transient that holds a nearly balanced
 decision. A shorter latch pair (0.5 um), which would be faster, read 36.5 nA
