@@ -92,19 +92,14 @@ Iinn 0 inn PWL(0 0 19.5312n 0n 58.5938n -500n 97.6562n -500n 136.7188n 500n 175.
 + 4082.0312n -30n 4121.0938n -35n 4160.1562n -35n 4199.2188n -40n 4238.2812n -40n 4277.3438n -45n
 + 4316.4062n -45n 4355.4688n -50n 4394.5312n -50n 4433.5938n -55n 4472.6562n -55n 4511.7188n -60n)
 
-* comparator into the capture flop on the falling clock
-Xcmp vdda_cmp vddd_cmp 0 inp inn icmp strobe eq eq_n out comparator
+* comparator straight into the capture flop's D on the falling clock
+Xcmp vdda_cmp vddd_cmp 0 inp inn icmp strobe eq eq_n decision_d comparator
 Xcapture decision decision_n clk_n decision_d vddd vddd 0 sg13g2_dfrbp_1
-
-* filter between the comparator and the logic
-* Remove both elements together with the core's filter.
-Rfilter out decision_d 10k
-Cfilter decision_d 0 50f
 
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vddd_cmp) v(strobe) v(eq) v(inp) v(inn) i(Vcmp_a) i(Vcmp_d)
-save v(clk) v(clk_n) v(out) v(decision_d) v(decision)
+save v(clk) v(clk_n) v(decision_d) v(decision)
 save v(xcmp.hold) v(xcmp.hold_n)
 save v(strobe_logic) v(xls_strobe.in_b) v(eq_logic) v(xls_eq.in_b)
 echo "comparator: transient over 59 periods"
@@ -118,7 +113,7 @@ rusage all
 echo "comparator: writing comparator_waves.txt"
 set wr_singlescale
 set wr_vecnames
-wrdata comparator_waves.txt v(clk) v(clk_n) v(strobe) v(out) v(decision_d) v(decision)
+wrdata comparator_waves.txt v(clk) v(clk_n) v(strobe) v(decision_d) v(decision)
 + v(vddd) v(vddd_cmp) v(xcmp.hold) v(xcmp.hold_n)
 + v(strobe_logic) v(xls_strobe.in_b) v(eq_logic) v(xls_eq.in_b)
 

@@ -110,12 +110,9 @@ rcal cal_s cal_en_a 100
 
 .model to_digital adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10e-12 fall_delay=10e-12)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1e-15 t_rise=50p t_fall=50p)
-* The decision reaches the logic through 10 kOhm and 50 fF, a 0.5 ns edge far
-* inside T/4. It was put in against the "timestep too small" stops, which it
-* only moved; it stays because the sign-off run that shows every row has it.
-rcmp cmp_l cmp_f 10k
-ccmp cmp_f 0 50f
-abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_f rst_n_a clk_a]
+* the decision flop's input, as a kit cell's
+xcmp_load cmp_load cmp_l vddd 0 sg13g2_buf_1
+abridge_in [code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a cal_en_a cmp_l rst_n_a clk_a]
 + [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk] to_digital
 alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 + [{outputs}] okesigma_logic
