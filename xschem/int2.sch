@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {Integrating nodes} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1 l=20u w=42.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {int1 device at a quarter width, gm 42.7 uS at 5.8 uA} 130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=42u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {int1 device at a quarter width, gm 42.5 uS at 5.71 uA. Three fingers of 14 um, because with five of 8.5 um gm/I sat 0.5% under int1's 17 um fingers} 130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=42u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {cross pair 1.2% weaker, so the held state droops} 330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3 l=20u w=42u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M3 l=20u w=42u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {cross pair 1.2% weaker} 530 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M4 l=20u w=42.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -58,9 +58,9 @@ C {lab_pin.sym} 420 120 0 1 {name=l33 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 150 0 0 {name=l34 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 420 180 0 1 {name=l35 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {reset, 518 Ohm, about 14 ns against the 27 pF between the nodes} 430 190 0 0 0.2 0.2 {}
+T {reset, 518 Ohm across 26 pF a side, 7 ns} 430 190 0 0 0.2 0.2 {}
 T {Outputs} 1000 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M10 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M10 l=20u w=42.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l37 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1080 100 0 0 {name=l38 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1120 130 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1080 20 0 0 {name=l42 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1120 50 0 1 {name=l43 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1120 20 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {cascode at int1 density} 1130 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=20u w=42.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=20u w=42.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1420 130 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1120 -170 0 1 {name=l53 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1080 -200 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 -230 0 1 {name=l55 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1120 -200 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {1 unit, 5 uA cancels the output DC} 1130 -160 0 0 0.2 0.2 {}
+T {1 unit, 5.7 uA cancels the output DC} 1130 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -120 0 0 {name=M15 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -90 0 1 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 -120 0 0 {name=l58 sig_type=std_logic lab=vbpc}
@@ -117,16 +117,10 @@ C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C2 w=8.2u l=8.2u m=1 model=cap_cmim 
 C {lab_pin.sym} 2000 -30 0 0 {name=l302 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 0 300 0 0 0.4 0.4 {}
-C {capa.sym} 100 400 0 0 {name=Cw1 value=20f}
-C {capa.sym} 1600 400 0 0 {name=Cw15 value=0.49p}
+C {capa.sym} 1600 400 0 0 {name=Cw15 value=0.43p}
 C {lab_pin.sym} 1600 370 0 0 {name=lx1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1600 430 0 0 {name=lx2 sig_type=std_logic lab=xn}
-T {between the nodes, where it counts twice: a quarter of what int1's extraction adds (A1 falls 5.0% at code 0), so both integrators keep the same untrimmed share of C} 1630 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 370 0 0 {name=l69 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 100 430 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 200 400 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 200 370 0 0 {name=l71 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 200 430 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {between the nodes, where it counts twice: a quarter of the 3.4 pF a side that int1's extraction adds to its own nodes at code 13, and int2's whole wiring estimate on xp and xn} 1630 440 0 0 0.2 0.2 {}
 C {capa.sym} 300 400 0 0 {name=Cw3 value=20f}
 C {lab_pin.sym} 300 370 0 0 {name=l73 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 430 0 0 {name=l74 sig_type=std_logic lab=vss}
@@ -153,11 +147,11 @@ C {lab_pin.sym} 1000 370 0 0 {name=l87 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1000 430 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {Capacitor bank} 0 600 0 0 0.5 0.5 {}
 T {Fixed part} 0 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=8.73u l=8.73u m=25 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CB1 w=8.66u l=8.66u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=lb1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 100 1030 0 0 {name=lb2 sig_type=std_logic lab=xn}
-T {25 unit halves, sets the low end of the range} 130 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CB2 w=8.73u l=8.73u m=25 model=cap_cmim spiceprefix=X}
+T {25 halves 1.6% under the bank unit, which leaves room for int1's output and the steering switches on these nodes (0.29 pF a side, where int1's input side carries 0.13 pF)} 130 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CB2 w=8.66u l=8.66u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=lb3 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 300 1030 0 0 {name=lb4 sig_type=std_logic lab=xp}
 T {anti-parallel twin balances the bottom plate} 330 1040 0 0 0.2 0.2 {}
@@ -241,12 +235,6 @@ C {lab_pin.sym} 2130 1150 0 0 {name=lb50 sig_type=std_logic lab=half}
 C {lab_pin.sym} 2170 1180 0 1 {name=lb51 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2170 1150 0 1 {name=lb52 sig_type=std_logic lab=vss}
 T {half of the bit 0 switch} 2180 1190 0 0 0.2 0.2 {}
-C {capa.sym} 100 1400 0 0 {name=CwB1 value=20f}
-C {lab_pin.sym} 100 1370 0 0 {name=lb53 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 100 1430 0 0 {name=lb54 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1400 0 0 {name=CwB2 value=20f}
-C {lab_pin.sym} 200 1370 0 0 {name=lb55 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 200 1430 0 0 {name=lb56 sig_type=std_logic lab=vss}
 C {capa.sym} 300 1400 0 0 {name=CwB3 value=2f}
 C {lab_pin.sym} 300 1370 0 0 {name=lb57 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 300 1430 0 0 {name=lb58 sig_type=std_logic lab=vss}

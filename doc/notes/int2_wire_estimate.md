@@ -28,5 +28,7 @@ then give:
 | ff_hot | 23 | +0.07% | -1.79% |
 
 int2 now sits 1.8% low at every corner, about where the first cut put it
-on the schematic of both integrators. The estimate goes once int2 is drawn
-and extracted.
+on the schematic of both integrators. The 5.0% fall of A1 held more than
+int1's capacitance, so this estimate was too large. The note on int2's gain
+offset from int1 gives the cause and the 0.43 pF that replaced it. The
+estimate goes once int2 is drawn and extracted.
