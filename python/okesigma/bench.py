@@ -397,9 +397,12 @@ def decision_breakpoints():
     )
 
 
-def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0):
+def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0, probes=()):
     # whole circuit with the logic, supplies ramped, input stepped
     saves = " ".join(f"v({name})" for name in WATCHED) + " i(vdda) i(vddd)"
+    # probes go to a binary raw file beside the output, saved 8 to a line
+    probe_saves = "".join(f"save {' '.join(probes[start:start + 8])}\n" for start in range(0, len(probes), 8))
+    probe_write = f"set filetype=binary\nwrite {pathlib.Path(output).stem}.raw\n" if probes else ""
     return f"""{title}
 {includes(settings)}
 {supplies()}
@@ -414,12 +417,12 @@ set wr_vecnames
 set xtrtol={XTRTOL}
 {OPTIONS}
 save {saves}
-tran 0.1n {stop:.9g} 0 {MAX_STEP:g}
+{probe_saves}tran 0.1n {stop:.9g} 0 {MAX_STEP:g}
 rusage all
 let idda = -i(vdda)
 let iddd = -i(vddd)
 wrdata {output} {' '.join(WATCHED)} idda iddd
-.endc
+{probe_write}.endc
 .end
 """
 
