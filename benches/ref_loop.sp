@@ -40,12 +40,12 @@ let unit_ua = i(vp1)/32*1e6
 echo "ref_vr_v = $&vr_dc"
 echo "ref_gp_v = $&gp_dc"
 echo "unit_ua = $&unit_ua"
-* inject a voltage, then a current
-ac dec 40 10 1g
+* inject a voltage, then a current, from 1 Hz so the dominant pole lies inside the sweep
+ac dec 40 1 1g
 wrdata loop_v.txt v(vr) v(fb) i(vinj)
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
-ac dec 40 10 1g
+ac dec 40 1 1g
 wrdata loop_i.txt v(vr) v(fb) i(vinj)
 .endc
 .end

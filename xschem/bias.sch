@@ -69,8 +69,8 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 -100 0 0 {name=l40 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1320 -70 0 1 {name=l41 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1320 -100 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M11 l=10u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {narrow diode, one cascode Vgs plus 0.35 V} 1330 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M11 l=15u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long, narrow diode, 0.42 V over one cascode Vgs at ss_cold and 0.73 V at ff_hot, so the reference OTA's sinks keep 109 mV over vdsat at ss_cold} 1330 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -30 0 1 {name=l43 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1280 0 0 0 {name=l44 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1320 30 0 1 {name=l45 sig_type=std_logic lab=vss}
@@ -128,7 +128,7 @@ C {opin.sym} -200 -120 0 0 {name=p5 lab=vbn}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -200 -80 0 0 {name=p7 lab=icmp}
 T {Integrator output cascode gate} 2300 -260 0 0 0.4 0.4 {}
-T {A replica of the integrators' output branch. The foot q is the unit current in an rppd resistor, so it follows the overdrive of the gm-set mirror devices, and the cascode gate stays that far above one cascode Vgs at every corner.} 2300 -230 0 0 0.2 0.2 {}
+T {A replica of the integrators' output branch puts the cascode gate one cascode Vgs above the foot q. The foot carries the unit current through rppd and rhigh in series, whose opposite temperature coefficients hold q between 0.37 V at ss_cold and 0.44 V at ff_hot. The output copies need the higher q when cold, and int2's node leaves less room above them when hot, where rppd alone moved q from 0.26 to 0.45 V.} 2300 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=M15 l=20u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit source} 2430 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -130 0 1 {name=l110 sig_type=std_logic lab=vdda}
@@ -141,10 +141,21 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l114 sig_type=std_logic lab=vbnc_int}
 C {lab_pin.sym} 2380 0 0 0 {name=l115 sig_type=std_logic lab=vbnc_int}
 C {lab_pin.sym} 2420 30 0 1 {name=l116 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2420 0 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 120 0 0 {name=R2 w=1e-6 l=219e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {foot of the replica} 2430 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 120 0 0 {name=R2 w=1e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {foot, rppd part} 2430 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 90 0 0 {name=l118 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2400 150 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 150 0 0 {name=l119 sig_type=std_logic lab=qh}
+C {sg13g2_pr/rhigh.sym} 2400 240 0 0 {name=R3 w=1e-6 l=24e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 210 0 0 {name=l142 sig_type=std_logic lab=qh}
+C {lab_pin.sym} 2400 270 0 0 {name=l143 sig_type=std_logic lab=vss}
+T {foot, rhigh part, -2300 ppm/K against the unit current's rise with temperature} 2430 240 0 0 0.2 0.2 {}
+C {capa.sym} 1300 320 0 0 {name=Cw12 value=2f}
+C {lab_pin.sym} 1300 290 0 0 {name=l144 sig_type=std_logic lab=qh}
+C {lab_pin.sym} 1300 350 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=C1 w=45u l=45u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 0 {name=l140 sig_type=std_logic lab=vbnc_int}
+C {lab_pin.sym} 2600 30 0 0 {name=l141 sig_type=std_logic lab=vss}
+T {3 pF holds the cascode gate. int1's reset line couples 7 fF into it in the layout, which kicked it by 0.1 V at every reset edge and took the integrators' output copies out of saturation.} 2630 40 0 0 0.2 0.2 {}
 C {capa.sym} 900 320 0 0 {name=Cw9 value=10f}
 C {lab_pin.sym} 900 290 0 0 {name=l120 sig_type=std_logic lab=vbnc_int}
 C {lab_pin.sym} 900 350 0 0 {name=l121 sig_type=std_logic lab=vss}

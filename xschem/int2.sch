@@ -10,7 +10,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {int1 device at a quarter width, gm 42.5 uS at 5.71 uA. Three fingers of 14 um, because with five of 8.5 um gm/I sat 0.5% under int1's 17 um fingers} 130 40 0 0 0.2 0.2 {}
+T {int1 device at a quarter width, gm 42.4 uS at 5.70 uA. Three fingers of 14 um, because with five of 8.5 um gm/I sat 0.5% under int1's 17 um fingers} 130 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=20u w=42u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=xn}
@@ -66,19 +66,19 @@ C {lab_pin.sym} 1080 100 0 0 {name=l38 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1120 130 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {copy of M1, gives gm2} 1130 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 20 0 0 {name=M11 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 20 0 0 {name=M11 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -10 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 20 0 0 {name=l42 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1120 50 0 1 {name=l43 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1120 20 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {cascode at int1 density} 1130 60 0 0 0.2 0.2 {}
+T {cascode at a quarter of int1's density. Its lower Vgs lifts the copies' drains 45 mV above int1's under the shared gate, and int2's output, at the comparator's input, has the room.} 1130 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M12 l=20u w=42.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l45 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1420 130 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {copy of M4} 1430 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 20 0 0 {name=M13 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 20 0 0 {name=M13 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -10 0 1 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1380 20 0 0 {name=l50 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1420 50 0 1 {name=l51 sig_type=std_logic lab=an}

@@ -59,13 +59,13 @@ C {lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -130 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 420 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
 T {mirror cascode} 430 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M10 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M10 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l37 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 180 -400 0 0 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 220 -430 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 -400 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {1 unit, 5 uA} 230 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M11 l=10u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 unit, 5.3 uA at tt. Narrow, so d1 sits low enough to leave the cascode M8 0.39 V over vdsat at ff_hot} 230 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M11 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l41 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 380 -400 0 0 {name=l42 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 -430 0 1 {name=l43 sig_type=std_logic lab=vdda}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 420 280 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l137 sig_type=std_logic lab=vss}
 T {sink gate at the bias core density, so vbn does not carry the 800 um2 of sinks; each sink copies half its current} 430 290 0 0 0.2 0.2 {}
 T {Output isolation and gp precharge} 1400 -400 0 0 0.4 0.4 {}
-T {While pre is high the OTA output is open and the 32-unit branch, with 64 more units, is diode-connected into Rp, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
+T {While pre is high the OTA output is open and the 32-unit branch, with the 64 devices of M23, is diode-connected into Rp, so gp is pulled from the ramp to near its working point.} 1400 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=pre_n}
@@ -155,11 +155,11 @@ C {lab_pin.sym} 2020 -170 0 1 {name=l140 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 1980 -200 0 0 {name=l141 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2020 -230 0 1 {name=l142 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 -200 0 1 {name=l143 sig_type=std_logic lab=vdda}
-T {64 more units, in reset only, so the diode lands near the unit current while Rp draws about 120 uA at tt} 2030 -160 0 0 0.2 0.2 {}
+T {64 devices of 1u/10u, in reset only, not units. Each carries 1.7 times a unit at the precharge level (94 uA in all against 28 uA in the 32 units at tt), so the units land at 0.87 uA while Rp draws 122 uA.} 2030 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 50 0 0 {name=R3 w=2e-6 l=100e-6 m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 2000 20 0 0 {name=l144 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 2000 80 0 0 {name=l145 sig_type=std_logic lab=rb}
-T {Rp 13 kOhm, about gp/(96 x 0.76 uA) at tt} 2030 60 0 0 0.2 0.2 {}
+T {Rp 13 kOhm, which takes the branch's 122 uA at gp = 1.62 V at tt (98 uA at 1.41 V at ss_cold, 146 uA at 1.79 V at ff_hot)} 2030 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=M24 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l146 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1980 200 0 0 {name=l147 sig_type=std_logic lab=pre}

@@ -19,11 +19,11 @@ iinj 0 vr dc 0 ac 0
 set num_threads=1
 op
 * inject a voltage, then a current
-ac dec 40 10 1g
+ac dec 40 1 1g
 wrdata loop_v.txt v(vr) v(fb) i(vinj)
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
-ac dec 40 10 1g
+ac dec 40 1 1g
 wrdata loop_i.txt v(vr) v(fb) i(vinj)
 .endc
 .end

@@ -72,6 +72,17 @@ The calibration bench of the crossings configuration at tt
 (`signoff sim signoff/crossings/crossings.toml calibration --corner tt`)
 then found code 13 and read int1 at -0.11% and int2 at -0.01%.
 
+The headroom work that followed raised the integrators' output cascode gate
+at ss_cold and tt and widened int2's output cascodes (note on the headroom
+of the saturated devices). The copies' higher drains raise both gains a
+little, and int2 keeps tracking int1:
+
+| Corner | Code | int1 | int2 | Run |
+|---|---|---|---|---|
+| tt | 13 | +0.30% | +0.37% | calibration bench of the crossings configuration |
+| ss_cold | 5 | +0.41% | +0.70% | gain deck at the fixed code |
+| ff_hot | 23 | +0.00% | +0.21% | gain deck at the fixed code |
+
 Note that the gain deck takes int1's output current through ammeters after
 int1's output capacitance and the steering, which int2 integrates too, so A1
 reads about 1.1% under gm1·T/C1 (0.12487 against 0.1262 at tt). int2, centred

@@ -14,11 +14,22 @@ release), the reference branch is diode-connected:
 | M15, M16 | open the OTA output (node ota) from gp |
 | M17, M18 | connect gp to g1, the drain of the 32 units |
 | M21, M22 | connect g1 to rp, around the cascode M13 |
-| M23 | 64 more units on gp, with their drains on rp |
+| M23 | 64 devices of 1u/10u on gp, with their drains on rp |
 | R3, M24 | Rp (13 kOhm rppd) from rp to vss |
 
-The 96 units then carry about gp/Rp, about 120 uA at tt at the end of the
-ramp, so gp lands near the gate voltage of a 0.76 uA unit. When pre falls,
+The branch then carries gp/Rp. M23's devices are not units, and each
+carries 1.7 times a unit's current at the precharge level. At the end of a
+1 us ramp, with pre held high for 1.5 us more (a copy of the startup bench's
+deck, schematic), the branch reads:
+
+| Corner | gp | Rp current | 32 units | M23 | Rp |
+|---|---|---|---|---|---|
+| ss_cold | 1.41 V | 98 uA | 22.1 uA | 76.0 uA | 14.1 kOhm |
+| tt | 1.62 V | 122 uA | 27.8 uA | 94.5 uA | 13.0 kOhm |
+| ff_hot | 1.79 V | 146 uA | 33.7 uA | 112.9 uA | 11.9 kOhm |
+
+gp therefore lands near the gate voltage of a unit, at 0.87 uA a unit at tt
+against 0.76 uA in conversion. When pre falls,
 M24 opens, so M23 and Rp carry no current, and the OTA takes gp from there.
 The compensation capacitor stays on vss, because in the ramp it holds gp low
 and the diode pulls it up with a current that grows with the error.
