@@ -28,7 +28,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {10 uA sink, 400 um2 against 1/f; vdsat 0.32 V under 0.35 V at ss_cold, 0.52 V under 0.59 V at ff_hot, so no more overdrive fits} 230 140 0 0 0.2 0.2 {}
+T {10.6 uA sink at tt, 400 um2 against 1/f; vdss 0.31 V under 0.42 V at ss_cold and 0.51 V under 0.73 V at ff_hot} 230 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M5 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=nb}
