@@ -26,6 +26,8 @@ LEVEL_TOLERANCE = 0.15
 # logic's output. The charge that this costs is the skew bench's.
 DAC_CONTROLS = ["dac1_up", "dac1_dn", "dac1_dump", "dac2_up", "dac2_dn", "dac2_dump",
                 "calc_up", "calc_dn", "calc_dump"]
+# the rails leave the core's rail gates inside the core
+DAC_CONTROL_NODES = [f"v(xdut.{name})" for name in DAC_CONTROLS]
 SWITCHED_CELLS = {"dac_array"}
 SWITCH_WINDOW = 2e-9
 
@@ -350,12 +352,14 @@ def conversion_mean(bits, level, settle=SETTLE_PERIODS, tolerance=LEVEL_TOLERANC
 
 
 def deck(settings, probes):
-    # step the input once the code is loaded, 138 periods after release
+    # Hold the input at +0.9 FS from the start. The input is isolated through
+    # calibration, and conversion starts from reset integrators 140 periods
+    # after release, as it would with a sensor already near full scale.
     period = bench.PERIOD
     start = bench.RAMP + 140 * period
     stop = start + (CONVERSION_PERIODS + 1) * period
-    text = bench.transient_deck(settings, "okesigma headroom: calibration, then +0.9 FS",
-                                [(start, LEVEL * FULL_SCALE)], stop, "headroom.txt", probes=probes)
+    text = bench.transient_deck(settings, "okesigma headroom: calibration, then conversion at +0.9 FS",
+                                [(10e-9, LEVEL * FULL_SCALE)], stop, "headroom.txt", probes=probes)
     return text, start, stop
 
 
@@ -366,7 +370,8 @@ def main():
 
     # find every MOS device in the netlists that ngspice reads
     netlists = [pathlib.Path(settings["SIGNOFF_NETLIST"]).read_text(),
-                (bench.ROOT / "spice" / "okesigma.spice").read_text()]
+                (bench.ROOT / "spice" / "okesigma.spice").read_text(),
+                (bench.ROOT / "spice" / "okesigma_rails.spice").read_text()]
     devices, controls, logic_instances = expand(read_subcircuits(*netlists))
     checked = []
     left_out = {}
@@ -383,7 +388,7 @@ def main():
 
     # calibrate, then convert +0.9 FS
     probes = [f"@{device.vector}[{name}]" for device in checked for name in ("vds", "vdss")]
-    controls_saved = [f"v({bench.control_node(name)})" for name in DAC_CONTROLS]
+    controls_saved = DAC_CONTROL_NODES
     probes += controls_saved
     text, start, stop = deck(settings, probes)
     log = bench.run(text, folder, "headroom")

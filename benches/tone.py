@@ -15,7 +15,8 @@ from okesigma import bench, loop, spectrum  # noqa: E402
 FULL_SCALE = 1.0
 TONE_CYCLES = 3
 SETTLE = 64
-# conversion starts 34 periods after release (synchronizer, wait and load)
+# conversion starts 36 periods after release (synchronizer, wait, load and
+# the integrators' reset)
 FIRST_PERIOD = 40
 
 # Codes that the modulator bench's calibration found at each corner in the

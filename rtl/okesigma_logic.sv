@@ -37,6 +37,9 @@ module okesigma_logic (
     // Periods
     localparam int WAIT_PERIODS = 32;
     localparam int TRIAL_PERIODS = 21;
+    // Both integrators are reset once more when the code is loaded, so that
+    // conversion starts from zero states and not from the last trial's.
+    localparam int START_PERIODS = 2;
 
     // Trial steps, first period of each
     localparam int INTEGRATE_UP = 2;
@@ -144,7 +147,7 @@ module okesigma_logic (
             end
 
             default: begin
-                next_count = count;
+                next_count = (count < 6'(START_PERIODS)) ? count + 6'd1 : count;
             end
         endcase
     end
@@ -176,8 +179,8 @@ module okesigma_logic (
             end
 
             MODE_RUN: begin
-                next_int1_rst = 1'b0;
-                next_int2_rst = 1'b0;
+                next_int1_rst = next_count < 6'(START_PERIODS);
+                next_int2_rst = next_count < 6'(START_PERIODS);
                 next_steer = STRAIGHT;
                 next_in_en = 1'b1;
             end
@@ -208,8 +211,10 @@ module okesigma_logic (
             end
 
             MODE_RUN: begin
-                next_kind1 = PULSE_DATA;
-                next_kind2 = PULSE_DATA;
+                if (count >= 6'(START_PERIODS)) begin
+                    next_kind1 = PULSE_DATA;
+                    next_kind2 = PULSE_DATA;
+                end
             end
 
             default: ;
@@ -284,10 +289,10 @@ module okesigma_logic (
             int1_rst <= next_int1_rst;
             int2_rst <= next_int2_rst;
             in_en <= next_in_en;
-            if (load) begin
+            if (load)
                 half <= 1'b1;
+            if (next_mode == MODE_RUN && next_count >= 6'(START_PERIODS))
                 cal_done <= 1'b1;
-            end
         end
     end
 

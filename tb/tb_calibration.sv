@@ -17,6 +17,7 @@ module tb_calibration;
     localparam int WAIT_PERIODS = 32;
     localparam int TRIAL_PERIODS = 21;
     localparam int TRIALS = 5;
+    localparam int START_PERIODS = 2;
     localparam int RUN_PERIODS = 512;
     localparam int RUN_SETTLE = 32;
     localparam real BS_TOLERANCE = 0.01;
@@ -86,6 +87,7 @@ module tb_calibration;
     real last_fall = -1.0;
     real last_quarter_fall = -1.0;
     int cal_done_period;
+    int load_period;
     int pulses1, pulses2, pulses_cal;
     int bs_ones, bs_samples;
 
@@ -120,14 +122,20 @@ module tb_calibration;
     // Expected schedule
     // Periods are counted on the 3T/4 falling edges after the logic leaves
     // reset, two rising edges after rst_n rises. The first such edge starts
-    // period 1, so periods 1 to 32 are the
-    // wait, trial k (0 to 4) takes periods 33 + 21k to 53 + 21k, and the code
-    // is loaded with cal_done on the edge that starts period 138. Any time
-    // between release and the first 3T/4 edge is period 0 and counts as wait.
+    // period 1, so periods 1 to 32 are the wait, trial k (0 to 4) takes
+    // periods 33 + 21k to 53 + 21k, and the code is loaded on the edge that
+    // starts period 138. Both integrators are then reset for two periods,
+    // and cal_done rises on the edge that starts period 140. Any time between
+    // release and the first 3T/4 edge is period 0 and counts as wait.
     function automatic int mode_of(input int p);
         if (p <= WAIT_PERIODS) return MODE_WAIT;
         if (use_cal && p <= WAIT_PERIODS + TRIALS * TRIAL_PERIODS) return MODE_SEARCH;
         return MODE_RUN;
+    endfunction
+
+    // conversion's first periods, with both integrators reset once more
+    function automatic bit starting(input int p);
+        return mode_of(p) == MODE_RUN && p < load_period + START_PERIODS;
     endfunction
 
     function automatic int trial_of(input int p);
@@ -163,7 +171,7 @@ module tb_calibration;
     function automatic int expected_dac1(input int p, input logic decision);
         case (mode_of(p))
             MODE_SEARCH: return step_dac1[row_of(p)];
-            MODE_RUN: return decision ? DN : UP;
+            MODE_RUN: return starting(p) ? DUMP : (decision ? DN : UP);
             default: return DUMP;
         endcase
     endfunction
@@ -171,7 +179,7 @@ module tb_calibration;
     function automatic int expected_dac2(input int p, input logic decision);
         case (mode_of(p))
             MODE_SEARCH: return step_dac2[row_of(p)];
-            MODE_RUN: return decision ? DN : UP;
+            MODE_RUN: return starting(p) ? DUMP : (decision ? DN : UP);
             default: return DUMP;
         endcase
     endfunction
@@ -212,13 +220,14 @@ module tb_calibration;
                 end
             end
             default: begin
-                if (int1_rst !== 1'b0 || int2_rst !== 1'b0) fail("integrator reset closed in conversion");
+                if (int1_rst !== starting(p) || int2_rst !== starting(p))
+                    fail(starting(p) ? "integrators not reset as conversion starts" : "integrator reset closed in conversion");
                 if (steer_state() != STRAIGHT) fail("steering not straight in conversion");
             end
         endcase
         if (in_en !== (mode == MODE_RUN)) fail("in_en wrong");
         if (half !== (mode == MODE_RUN)) fail("half wrong");
-        if (cal_done !== (mode == MODE_RUN)) fail("cal_done wrong");
+        if (cal_done !== (mode == MODE_RUN && !starting(p))) fail("cal_done wrong");
         if (code !== code_of(p)) fail($sformatf("code %b, expected %b", code, code_of(p)));
     endtask
 
@@ -444,14 +453,15 @@ module tb_calibration;
         rst_n = 1'b1;
 
         expected_load = with_cal ? WAIT_PERIODS + TRIALS * TRIAL_PERIODS + 1 : WAIT_PERIODS + 1;
-        last_period = expected_load + RUN_SETTLE + RUN_PERIODS;
+        load_period = expected_load;
+        last_period = expected_load + START_PERIODS + RUN_SETTLE + RUN_PERIODS;
         wait (period == expected_load + 2);
         code_in = ~code_preset;
         wait (period == last_period);
         #(SETTLE * 2.0);
 
-        if (cal_done_period != expected_load)
-            fail($sformatf("cal_done rose in period %0d, expected %0d", cal_done_period, expected_load));
+        if (cal_done_period != expected_load + START_PERIODS)
+            fail($sformatf("cal_done rose in period %0d, expected %0d", cal_done_period, expected_load + START_PERIODS));
         if (code !== (with_cal ? 5'(code_target) : code_preset))
             fail($sformatf("final code %b", code));
         if (half !== 1'b1) fail("half not set after loading");
@@ -469,7 +479,7 @@ module tb_calibration;
     initial begin
         $timeformat(-9, 3, " ns", 0);
         $display("tb_calibration: cal_done is expected in period %0d, counting the first 3T/4 edge after release as 1",
-                 WAIT_PERIODS + TRIALS * TRIAL_PERIODS + 1);
+                 WAIT_PERIODS + TRIALS * TRIAL_PERIODS + 1 + START_PERIODS);
 
         // Calibration against several targets
         run_case(1'b1, 5'b00000, 0, 0.5, 5.0);

@@ -50,7 +50,7 @@ def smoke(tmp_path_factory):
 @pytest.mark.parametrize("name, expected, tolerance", [
     ("strobe_period_ns", PERIOD_NS, 0.1),
     ("strobe_high_ns", PERIOD_NS / 2, 0.1),
-    ("cal_done_period", 33, 0),
+    ("cal_done_period", 35, 0),
     ("dac1_up_width_ns", PERIOD_NS / 2, 0.1),
     ("rail_delay_ns", 0.55, 0.25),
     ("dump_to_up_ns", 0.0, 0.1),
