@@ -66,12 +66,12 @@ C {lab_pin.sym} 600 520 0 0 {name=l30 sig_type=std_logic lab=clamp_bias}
 C {lab_pin.sym} 640 550 3 0 {name=l31 sig_type=std_logic lab=clamp_level}
 C {lab_pin.sym} 640 520 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {two clamp units} 720 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 520 0 0 {name=M9 l=10u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 520 0 0 {name=M9 l=12u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 490 1 0 {name=l33 sig_type=std_logic lab=clamp_level}
 C {lab_pin.sym} 1120 520 0 0 {name=l34 sig_type=std_logic lab=clamp_level}
 C {lab_pin.sym} 1160 550 3 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 520 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {narrow and long, sets about 1.25 V} 1240 500 0 0 0.2 0.2 {}
+T {narrow and long, sets 1.40 V (1.44 at ss_cold, 1.38 at ff_hot) at 2.3 uA} 1240 500 0 0 0.2 0.2 {}
 T {input p} -40 670 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 780 0 0 {name=MD1 l=15u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 750 1 0 {name=l37 sig_type=std_logic lab=inp}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 120 1530 1 0 {name=l77 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 1560 0 0 {name=l78 sig_type=std_logic lab=clamp_bias}
 C {lab_pin.sym} 120 1590 3 0 {name=l79 sig_type=std_logic lab=x}
 C {lab_pin.sym} 120 1560 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {holds the losing node near 1.25 V so the inputs stay saturated} 200 1540 0 0 0.2 0.2 {}
+T {holds the losing node near 1.4 V, so the inputs stay saturated once the latch has decided} 200 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 1560 0 0 {name=MK2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1530 1 0 {name=l81 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 600 1560 0 0 {name=l82 sig_type=std_logic lab=clamp_bias}

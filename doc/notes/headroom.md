@@ -24,7 +24,7 @@ bench.
 |---|---|---|
 | logic level | every sg13_lv device, the kit's logic cells, the level shifters and switch drivers | they swing rail to rail |
 | switches | every device whose gate is driven by a level shifter or switch driver (DAC switches, steering, input isolation, integrator reset and bank switches, reference precharge switches, comparator strobe and equaliser devices) | off or closed by design |
-| comparator latch | ML1, ML2, MT1 to MT6, MH1, MH2, MC1, MC2 and the clamps MK1, MK2 | regenerate or switch by design, and a clamp is off until the losing node falls to it |
+| comparator latch | ML1, ML2, MT1 to MT6, MH1, MH2, MU1, MU2 and the clamps MK1, MK2 | regenerate or switch by design, and a clamp is off until the losing node falls to it |
 | triode | ref M14 (the copy of the input switch in Rref's branch), bias M6 (holds the start-up node low) | in triode by design |
 | idle | ref M23 (precharge devices, drain open in conversion), bias M7 (start-up kick) | no current after reset |
 
