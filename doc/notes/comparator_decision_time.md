@@ -81,3 +81,23 @@ for the previous comparator in the same bench (`rusage all`, 59 periods).
 The figures come from `signoff sim` of the comparator bench on the schematic
 and from copies of its deck run by hand with the candidate netlists, on
 2026-12-23.
+
+## Without the decision filter, with the clamp raised
+
+Once whole runs at every corner had run through without the 10 kOhm and
+50 fF filter (decision filter note), the comparator drives the capture
+flop's D directly. The clamp level was then raised from about 1.3 V to
+1.4 V (M9 12 um long instead of 10 um), so the input followers keep their
+headroom after the latch has decided (headroom note). The comparator bench
+then reads (signoff sim, schematic, 2026-12-23):
+
+| Run | Delay | Spare | 50 nA | 5 uA | Time constant | lv excess |
+|---|---|---|---|---|---|---|
+| tt | 13.49 ns | 6.11 ns | 12.16 ns | 6.24 ns | 1.29 ns | 0.049 V |
+| tt, 3.6 V and 1.32 V | 13.04 ns | 6.55 ns | 11.91 ns | 6.00 ns | 1.29 ns | 0.041 V |
+| ss_cold | 17.35 ns | 2.27 ns | 15.14 ns | 7.78 ns | 1.60 ns | 0.090 V |
+| ss_cold, 3.6 V and 1.32 V | 15.74 ns | 3.86 ns | 13.83 ns | 6.84 ns | 1.52 ns | 0.069 V |
+| ff_hot (3.6 V and 1.32 V) | 10.86 ns | 8.72 ns | 10.31 ns | 5.14 ns | 1.12 ns | 0.039 V |
+
+Every decision is right at every corner. The aim of 5 ns to spare is still
+missed at ss_cold.

@@ -75,43 +75,42 @@ The fixes, each checked in the run that follows it:
   lifts int2's copies 45 mV above int1's under the shared gate. int2's
   output sits at the comparator's input, which leaves the room.
 
+## Conversion after calibration
+
+The first runs stepped the input to +0.9 FS four periods after calibration.
+The loop then held 1 for 55 periods at every corner (bits 0000, then 55
+ones, then 001), and the project's ideal loop in Python does the same from
+the states that the last trial leaves (runs of 40 to 127 ones), while from
+zero states its longest run is 31. In that excursion int2's node on one side
+fell to 0.52 V at ff_hot, and int1's output cascode M15 (-2 mV at tt,
+-102 mV at ff_hot) and the comparator's input followers MF1 and MF2 (-59 to
+-105 mV) left saturation. The copy and cascode under int2's node need about
+0.63 V with 50 mV each at ff_hot, so no cascode gate could hold both.
+
+Two changes mended it. The logic now resets both integrators for two periods
+after loading the code (conversion start note), and the bench holds the
+input at +0.9 FS from the start, so conversion starts from zero states with
+the input present. The comparator's clamp level is 1.4 V instead of about
+1.3 V, because with the clamp at 1.3 V the followers kept only 50 mV at
+ss_cold once the latch had decided. The comparator's new hold-latch
+pull-ups MU1 and MU2 switch rail to rail and are left out with the latch.
+
 ## Results
 
-Headroom bench, `signoff sim signoff/okesigma.toml headroom`, int1 extracted
-and the other blocks as schematics. The calibration column is the least
-margin of any checked device before the input step, taken from runs of the
-same netlists that also saved node voltages.
+Headroom bench, `signoff sim signoff/okesigma.toml headroom` on 2026-12-23,
+int1 extracted and the other blocks as schematics:
 
-| Corner | Code | min_margin_mv | Device | Calibration | Least of the integrators, reference and DAC in calibration |
-|---|---|---|---|---|---|
-| ss_cold | 5 | -59.4 | comparator MF2 at 14.24 us | 57 mV (comparator MF1) | 94 mV (DAC N units) |
-| tt | 13 | -93.3 | comparator MF2 at 14.32 us | 60 mV (comparator MF1) | 99 mV (DAC N units) |
-| ff_hot | 23 | -104.9 | comparator MF2 at 14.32 us | 78 mV (DAC1 N cascode) | 78 mV (DAC1 N cascode) |
+| Corner | Code | min_margin_mv | Device | Next |
+|---|---|---|---|---|
+| tt | 13 | 99.3 | DAC1 N unit (dac_array M15) at 11.78 us | other DAC N units, 100.4 mV |
+| ss_cold | 5 | 94.2 | DAC1 N unit (dac_array M15) at 11.78 us | other DAC N units, 95.2 mV |
+| ff_hot | 23 | 79.0 | DAC1 N cascode (dac_array M16) at 3.97 us | int1's output cascode M15, 86.0 mV |
 
-The row is missed at every corner and stands in the pending list.
-
-## Misses
-
-After the +0.9 FS step that follows calibration, the loop holds 1 for 55
-periods at every corner (bits 0000, then 55 ones, then 001). The project's
-ideal loop in Python does the same from the states that
-calibration leaves: from zero states its second state reaches 11 with runs
-of 29 ones, and from the nonzero states that calibration can leave it
-reaches 21 to 203 with runs of 40 to 127 ones. In that excursion int2's state nears its range, and int2's node
-on one side falls to 0.52 V at ff_hot. Two groups then leave saturation:
-
-- int1's output cascode M15 (the ap side), which sits under int2's node, at
-  -2 mV at tt and -102 mV at ff_hot. The copy and its cascode need about
-  0.63 V with 50 mV each at ff_hot, so no cascode gate can hold both on
-  0.52 V. In calibration they keep 85 mV or more.
-- The comparator's input followers MF1 and MF2, at 40 to 68 mV and -59 to
-  -105 mV. The clamps MK1 and MK2 are meant to hold the losing latch node near
-  1.25 V, so that the inputs stay saturated. With the large input current of
-  the excursion the losing node falls to within 30 to 80 mV of the input
-  node. In calibration they keep 57 mV or more.
-
-The DAC N units keep 94 mV at ss_cold and the DAC1 N cascode 78 mV at
-ff_hot, so the 100 mV aim is missed there by a few millivolts.
+The row is met at every corner. The 100 mV aim is missed by the DAC N units
+at tt and ss_cold, just as conversion starts, and by DAC1's N cascode and
+int1's output cascodes at ff_hot, in the first trial. The bitstream holds
+runs of 17 to 20 ones between single zeros, for a mean of +0.875 FS over the
+48 periods after settling.
 
 ## Block benches after the changes
 
@@ -125,4 +124,6 @@ ff_hot, so the 100 mV aim is missed there by a few millivolts.
 | comparator_delay, decisions | 16.5 ns, 0 | 12.9 ns, 0 | 10.3 ns, 0 |
 
 All of them come from `signoff sim` runs of the same netlists (int1
-extracted), one corner at a time.
+extracted), one corner at a time, made before the rail gates and the revised
+comparator were merged, so the skew and comparator rows are those of the
+second stage's benches.
