@@ -174,3 +174,23 @@ def test_decision_breakpoints_cover_decision():
         for edge in (delay, delay + rise, delay + rise + width, delay + rise + width + fall):
             corners.add(round(edge * 1e9, 6))
     assert corners == {float(ns) for ns in range(1, 21)}
+
+
+def test_run_fails_on_a_dead_logic(tmp_path, monkeypatch):
+    print("bench: a d_cosim that could not open its logic fails the run")
+    log = ("/work/case/build/rtl/okesigma_cosim.vvp: Unable to open input file.\n"
+           "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 9/0.\n")
+
+    class Finished:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr, env):
+        stdout.write(log)
+        return Finished()
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice").mkdir(parents=True)
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
+    with pytest.raises(bench.BenchError, match="Unable to open"):
+        bench.run("* deck\n.end\n", tmp_path, "dead")

@@ -155,6 +155,12 @@ rinn inn_s inn 100
 """
 
 
+# A d_cosim that cannot open its logic only warns and leaves the logic dead
+# (ngspice lowers the case of its path), so that warning fails a run too.
+LOG_FAILURES = ("Error", "error:", "aborted", "Timestep too small", "doAnalyses",
+                "Unable to open input file", "mismatched XSPICE/co-simulator")
+
+
 def run(deck, folder, name):
     # run one deck, fail on any ngspice error
     folder = pathlib.Path(folder)
@@ -173,7 +179,7 @@ def run(deck, folder, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}, see {log}")
-    for marker in ("Error", "error:", "aborted", "Timestep too small", "doAnalyses"):
+    for marker in LOG_FAILURES:
         if marker in text:
             line = next(l for l in text.splitlines() if marker in l)
             raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
