@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -85,9 +86,8 @@ def core_instance(name="xdut", subckt="okesigma", extra=()):
 def logic_block(cal_en, code_in=0):
     # Bridge thresholds are equal on purpose: a gap passes each edge through X,
     # and Icarus then counts two edges.
-    vvp = ROOT / "build" / "rtl" / "okesigma_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is missing, run make rtl")
+    if not LOGIC_IMAGE.exists():
+        raise BenchError(f"{LOGIC_IMAGE} is missing, run make rtl")
     code_sources = "\n".join(
         f"vcode{bit} code_in{bit}_s 0 {'{vddd}' if (code_in >> bit) & 1 else '0'}\n"
         f"rcode{bit} code_in{bit}_s code_in{bit}_a 100"
@@ -120,7 +120,7 @@ alogic [code_in4 code_in3 code_in2 code_in1 code_in0 cal_en cmp rst_n clk]
 * step back, so with a shorter delay d_cosim cut the analog step after each
 * clock edge, and a step rejected after such a cut stopped the run with
 * "time reversal".
-.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3e-9
+.model okesigma_logic d_cosim simulation="ivlng" sim_args=["{LOGIC_IMAGE.name}"] delay=0.3e-9
 abridge_out [{bridged}]
 + [{analog}] to_analog
 
@@ -155,8 +155,11 @@ rinn inn_s inn 100
 """
 
 
-# A d_cosim that cannot open its logic only warns and leaves the logic dead
-# (ngspice lowers the case of its path), so that warning fails a run too.
+# The compiled logic is copied into each run folder and named without a
+# path, because ngspice lowers the case of d_cosim's path. A d_cosim that
+# cannot open its logic only warns and leaves the logic dead, so that
+# warning fails a run too.
+LOGIC_IMAGE = ROOT / "build" / "rtl" / "okesigma_cosim.vvp"
 LOG_FAILURES = ("Error", "error:", "aborted", "Timestep too small", "doAnalyses",
                 "Unable to open input file", "mismatched XSPICE/co-simulator")
 
@@ -170,6 +173,8 @@ def run(deck, folder, name):
         spiceinit.write_text(kit.read_text())
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    if LOGIC_IMAGE.name in deck:
+        shutil.copy(LOGIC_IMAGE, folder / LOGIC_IMAGE.name)
     log = folder / f"{name}.log"
     environment_vars = dict(os.environ, PDK="ihp-sg13g2")
     print(f"bench: running {path.name}", flush=True)

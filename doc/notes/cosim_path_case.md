@@ -8,6 +8,7 @@ strobe, no DAC pulse and cal_done low. Three zero-input records run from such
 a folder read no loaded code at their end and failed on that check, after
 50 minutes each.
 
-The bench helper now fails a run on either warning, so a dead logic cannot
-pass for a quiet loop, and the project must be cloned to a path in lower
-case.
+The bench helper now copies the compiled logic into each run folder and
+names it there without a path, so the project's own path no longer matters,
+and it fails a run on either warning, so a dead logic cannot pass for a quiet
+loop.
