@@ -85,9 +85,9 @@ def main():
         point = stop_point(log, folder / "modulator.txt", vddd)
         if point is not None:
             time, phase = point
-            periods = (time - start) / bench.PERIOD
+            periods = (time - bench.RAMP) / bench.PERIOD
             phase_text = f"{phase * 1e9:.1f} ns after a strobe rise" if phase is not None else "phase unknown"
-            print(f"tone: stopped at {time * 1e6:.3f} us, {periods:.0f} periods into conversion, {phase_text}")
+            print(f"tone: stopped at {time * 1e6:.3f} us, {periods:.0f} periods after release, {phase_text}")
             print(f"stopped_at_us = {time * 1e6:.4f}")
             if phase is not None:
                 print(f"stopped_phase_ns = {phase * 1e9:.2f}")
