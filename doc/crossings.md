@@ -40,6 +40,37 @@ Every calibration ended after 137.96 periods. The skew at ff_slow_passives,
 -0.383 ns, is within 0.02 ns of the limit, and int2's gain error at the two
 slow-resistor crossings is within 0.3% of it.
 
+## Comparator and skew after the decision path and comparator revision
+
+The comparator and skew benches were run again on 2026-12-23 with
+`signoff sim signoff/crossings/crossings.toml comparator skew` at the five
+crossings, after the logic got its one decision flop and kit rail gates,
+the comparator its revised hold latch and clamp, and the decision filter
+was removed. The comparator runs again with 3.6 V and 1.32 V, and the skew
+bench with 3.6 V and 1.08 V, at each crossing. The other rows of the table
+above predate the third stage's changes to the bias, the reference and
+int2, and were not run again.
+
+| Bench, figure (limit) | ff_hot_low | ss_fast_passives | ff_slow_passives | fast_passives_cold | slow_passives_hot |
+|---|---|---|---|---|---|
+| comparator, wrong decisions (0) | 0 | 0 | 0 | 0 | 0 |
+| comparator, delay from the clock edge (19.5 ns) | 11.57 | 14.08 | 13.19 | 12.66 | 13.97 |
+| comparator, spare before the capture edge | 8.02 | 5.54 | 6.38 | 6.94 | 5.63 |
+| comparator, regeneration time constant (ns) | 1.13 | 1.22 | 1.35 | 1.17 | 1.38 |
+| comparator, lv excess (0.1 V) | 0.032 | 0.093 | 0.039 | 0.060 | 0.035 |
+| comparator at 3.6 V and 1.32 V, delay | 10.86 | 12.69 | 13.19 | 12.21 | 13.59 |
+| comparator at 3.6 V and 1.32 V, lv excess (0.1 V) | 0.039 | 0.069 | 0.039 | 0.052 | 0.034 |
+| skew, pulse_skew_ns (±0.4) | -0.394 | -0.131 | **-0.398** | -0.276 | -0.383 |
+| skew, charge after a change of decision (±0.05 ns) | 0.007 | 0.007 | 0.008 | 0.006 | 0.004 |
+| skew at 3.6 V with 1.08 V logic, pulse_skew_ns (±0.4) | -0.125 | -0.051 | -0.147 | -0.073 | -0.091 |
+| skew at 3.6 V with 1.08 V logic, charge after a change (±0.05 ns) | 0.008 | 0.016 | 0.009 | 0.011 | 0.009 |
+
+Every figure meets its row. pulse_skew at ff_slow_passives is within 2 ps
+of its limit and at ff_hot_low within 6 ps, about 0.015 ns worse than with
+the second stage's buffers, while the charge of each pulse stays within
+0.04 ns of half a period at every crossing. The 5 ns aim for the
+comparator's spare is met at every crossing.
+
 ## Misses
 
 - noise at ff_slow_passives and slow_passives_hot, both 125 C with slow
