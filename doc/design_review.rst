@@ -246,3 +246,102 @@ the first cut's schematic.
      - A lever is adopted only after whole modulator decks at all three
        corners have run with it.
      - The simulation time-step note, and the CI time.
+
+Review of the second stage
+--------------------------
+
+The second stage was read as a designer reads it, with probes added to its
+block benches and one whole CI run on a clean clone. Its faults lay where no
+row looked. The right-hand column names the row, test or run that covers
+each fix, and says where one still fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Two sg13_lv pull-ups of the comparator's hold latch sat on nodes
+       that the hv cut-offs kicked 0.38 V above vddd, so they saw 1.70 V
+       at ss, -40 C, 3.6 V and 1.32 V, above the kit's 1.6 V.
+     - serious
+     - The cut-offs and their floating nodes are gone. The hold latch is
+       set from both ends, with hv NMOS pull-ups whose drains sit on vddd.
+     - ``comparator_lv_stress`` at every corner and
+       ``comparator_lv_stress_supplies`` at 3.6 V and 1.32 V. The largest
+       excess is now set by a level shifter's input node, kicked by its
+       own hv pull-down, and is close to its 0.1 V limit at ss_cold.
+   * - Five flops captured each decision, so a decision reaching the edge
+       could set up and dn together, leave a DAC cell with no path, or give
+       a bs that differs from the feedback applied.
+     - serious
+     - One decision flop on the undelayed T/4 edge, with bs, every rail
+       select and the window derived from the logic's own registers.
+     - pytest finds one flop in cmp's fan-out of the synthesized logic;
+       the calibration testbench checks that each DAC is on exactly one of
+       up, dn and dump in every phase.
+   * - comparator_delay was timed from the strobe at the comparator, which
+       left 0.2 to 0.4 ns of the quarter period unseen at ss_cold.
+     - serious
+     - The comparator bench launches the strobe and captures the decision
+       in kit flops on the logic's clock, and adds the library's setup
+       time. The comparator's hold latch no longer waits for a cut-off.
+     - ``comparator_delay`` at every corner, with the spare and the
+       regeneration time constant printed. The 5 ns aim for the spare is
+       missed at ss_cold.
+   * - Several measurements behind judged rows had no known-answer test,
+       and halving the period in the gain formula passed every test.
+     - serious
+     - One gain function for the modulator and trim benches, and the
+       noise, start-up, skew, comparator, headroom and power arithmetic in
+       tested Python.
+     - pytest, including a linear case deck for the gain formula.
+   * - Devices sat within 30 mV of saturation in conversion, and one
+       reference cascode was 7 mV short at ff_hot.
+     - serious
+     - Higher vbnc for the reference sinks, a new reference mirror, a
+       temperature-shaped and held cascode gate for the integrators' output
+       stages, and wider int2 output cascodes.
+     - ``headroom`` at every corner. The 100 mV aim is missed by a few
+       millivolts at ss_cold and ff_hot.
+   * - Size comments, notes and the first table disagreed with the runs,
+       the trim bench's falling steps were judged by no row, MEQ2 never
+       conducted, and the comparator's offset exceeded its share.
+     - minor
+     - Comments and notes follow the runs, MEQ2 is removed, and a project
+       row judges the steps.
+     - ``bank_steps`` in the int1 configuration. The offset still misses
+       its share and is listed under the README's known issues.
+   * - LVS accepts a cross pair drawn 0.9% too wide, which halves the
+       margin against runaway, and a swap of two units.
+     - minor
+     - The maps and units of the layout script are checked by a test.
+     - pytest.
+   * - A window that opens on the same edge as the decision flop gives a
+       pulse after a change of decision a different start from one after
+       no change, which lands in band as distortion.
+     - serious
+     - The window opens and closes through a kit delay cell into kit rail
+       gates, simulated as those cells in the transistor benches.
+     - ``pulse_isi`` at every corner and ``pulse_isi_crossing`` at 3.6 V
+       and 1.08 V.
+   * - The comparator bench's launch and capture were RTL with no
+       clock-to-output or setup.
+     - serious
+     - Kit flops with every delay real.
+     - ``comparator_delay``.
+   * - The strobe fired while int2 was in reset, so the latch started from
+       a balanced input and resolved late at an unpredictable time.
+     - minor
+     - The strobe is held low while int2 is in reset.
+     - The calibration testbench.
+   * - The margin rule had no state to be measured in, since no static
+       operating point holds the loop's states.
+     - serious
+     - A whole-circuit headroom bench takes vds less the model's vdss over
+       calibration and conversion at +0.9 FS. It showed that conversion
+       started from the last trial's states, so the logic now resets both
+       integrators once more before conversion.
+     - ``headroom`` at every corner.
