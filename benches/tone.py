@@ -48,6 +48,8 @@ def main():
     parser.add_argument("--level-db", type=float, help="tone level in dBFS; without it the input is 0")
     parser.add_argument("--periods", type=int, default=4096, help="periods in the analysed record")
     parser.add_argument("--reltol", type=float, help="reltol of the transient, in place of the sign-off's")
+    parser.add_argument("--breakpoint-splits", type=int, default=1,
+                        help="breakpoints in each nanosecond of the decision, 1 in the sign-off")
     arguments = parser.parse_args()
     settings = bench.environment()
     vddd = float(settings["SIGNOFF_VDDD"])
@@ -73,11 +75,12 @@ def main():
     options = bench.OPTIONS
     if arguments.reltol is not None:
         options = re.sub(r"reltol=\S+", f"reltol={arguments.reltol:g}", options)
-    print(f"tone: {title}, {arguments.periods} periods, {options}", flush=True)
+    print(f"tone: {title}, {arguments.periods} periods, {options}, "
+          f"{arguments.breakpoint_splits} breakpoints a nanosecond in the decision", flush=True)
 
     # run, and say where a stop fell
     text = bench.transient_deck(settings, title, [], stop, "modulator.txt", cal_en=False, code_in=code,
-                                source=source, options=options)
+                                source=source, options=options, breakpoint_splits=arguments.breakpoint_splits)
     try:
         log = bench.run(text, folder, "tone")
     except bench.BenchError:

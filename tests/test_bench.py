@@ -162,10 +162,9 @@ def test_calibration_result_counts_periods():
         bench.calibration_result(table, VDDD)
 
 
-def test_decision_breakpoints_cover_decision():
-    print("bench: breakpoints 1 ns apart from 1 to 20 ns after each strobe")
+def breakpoint_corners(text):
     corners = set()
-    for line in bench.decision_breakpoints().splitlines():
+    for line in text.splitlines():
         if not line.startswith("vstep"):
             continue
         args = line.split("pulse(")[1].rstrip(")").split()
@@ -173,7 +172,18 @@ def test_decision_breakpoints_cover_decision():
         assert period == pytest.approx(PERIOD)
         for edge in (delay, delay + rise, delay + rise + width, delay + rise + width + fall):
             corners.add(round(edge * 1e9, 6))
-    assert corners == {float(ns) for ns in range(1, 21)}
+    return corners
+
+
+def test_decision_breakpoints_cover_decision():
+    print("bench: breakpoints 1 ns apart from 1 to 20 ns after each strobe")
+    assert breakpoint_corners(bench.decision_breakpoints()) == {float(ns) for ns in range(1, 21)}
+
+
+def test_decision_breakpoints_split():
+    print("bench: breakpoints 0.5 ns apart from 1 to 20.5 ns with two splits")
+    corners = breakpoint_corners(bench.decision_breakpoints(2))
+    assert corners == {1.0 + 0.5 * step for step in range(40)}
 
 
 def test_run_fails_on_a_dead_logic(tmp_path, monkeypatch):

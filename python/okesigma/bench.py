@@ -527,16 +527,18 @@ MAX_STEP = 10e-9
 WATCHED = ["bs_l", "strobe_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 
-def decision_breakpoints():
+def decision_breakpoints(splits=1):
     # Breakpoints 1 ns apart while the comparator decides (1 to 20 ns after the
     # strobe) cut the time step there and restart the integration at first
     # order. With steps near 1 ns at the onset of regeneration, Gear at
     # reltol 1e-3 stopped with "timestep too small" 5 to 9 ns after a strobe,
-    # and breakpoints 2 ns apart still let one mismatch sample stop.
+    # and breakpoints 2 ns apart still let one mismatch sample stop. splits
+    # puts that many breakpoints in each nanosecond.
+    starts = [first + part / splits for part in range(splits) for first in (1, 5, 9, 13, 17)]
     return "\n".join(
-        f"vstep{index} step{index} 0 pulse(0 1 {start}n 1n 1n 1n {PERIOD:.6g})\n"
+        f"vstep{index} step{index} 0 pulse(0 1 {start:g}n 1n 1n 1n {PERIOD:.6g})\n"
         f"rstep{index} step{index} 0 1meg"
-        for index, start in enumerate((1, 5, 9, 13, 17))
+        for index, start in enumerate(starts)
     )
 
 
@@ -550,7 +552,7 @@ rinn inn_s inn 100
 
 
 def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0, source=None,
-                   options=OPTIONS, probes=()):
+                   options=OPTIONS, probes=(), breakpoint_splits=1):
     # whole circuit with the logic, supplies ramped, input stepped unless a source is given
     saves = " ".join(f"v({name})" for name in WATCHED) + " i(vdda) i(vddd)"
     # probes go to a binary raw file beside the output, saved 8 to a line
@@ -562,7 +564,7 @@ def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0,
 {input_steps(steps) if source is None else source}
 {core_instance()}
 {logic_block(cal_en=cal_en, code_in=code_in)}
-{decision_breakpoints()}
+{decision_breakpoints(breakpoint_splits)}
 .control
 set num_threads=1
 set wr_singlescale
