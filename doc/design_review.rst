@@ -345,3 +345,23 @@ each fix, and says where one still fails.
        started from the last trial's states, so the logic now resets both
        integrators once more before conversion.
      - ``headroom`` at every corner.
+   * - Whole-circuit runs with nearly balanced decisions (a tone, an input
+       of exactly 0) stopped with "timestep too small" 7 to 10 ns after a
+       strobe edge, where no sign-off row looked.
+     - serious
+     - The strobe is held low while int2 is in reset. The stop was traced
+       to the solver's step history rather than to a state of the circuit:
+       a halt and resume with nothing changed gets through. Breakpoints
+       0.5 ns apart run the records through, at a cost over the
+       modulator_iterations row.
+     - ``make tone`` and ``make tone-dense`` (doc/tone.md). Still fails:
+       the tone and zero-input records stop at tt and ff_hot with the
+       sign-off's options, and so does the modulator bench at ff_hot; all
+       are listed in ``signoff/pending``.
+   * - The transistor tone read several dB below the ideal loop, and the
+       share of the solver in that loss was not known, while the model's
+       SNDR is to agree with the transistors.
+     - serious
+     - Tone records at the three corners and at tt with reltol 1e-4.
+     - ``make tone``. Still fails: no tone record finished, so there is no
+       transistor SNDR to compare with (``signoff/pending``).

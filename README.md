@@ -69,6 +69,22 @@ fixed-seed samples at tt.
 | sndr, thd, model_agreement | | the model is not written yet | open |
 | logic_bench, logic_reset, flow rows | | not signoff benches yet | open |
 
+Since that run the decision path, the comparator, int2, the bias and the
+reference changed (design notes in doc/notes/). The rows added since, and
+the changed rows measured so far, come from `signoff sim` runs on the
+schematic (int1 extracted) on 2026-12-23, not from a CI run:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| comparator_delay (project), from the clock edge to the capture flop's D plus its setup | at most 19.5 ns | 13.49 tt, 17.35 ss_cold, 10.86 ff_hot ns (spare 6.11, 2.27, 8.72 ns) | met |
+| comparator_decisions (project) | 0 | 0 at every corner | met |
+| comparator_lv_stress, comparator_lv_stress_supplies (project) | at most 0.1 V | 0.049 tt, 0.090 ss_cold, 0.039 ff_hot V; 0.093 V at 3.6 V and 1.32 V | met |
+| pulse_isi, pulse_isi_crossing (project) | within 0.05 ns | 0.009 ns worst at the corners, 0.016 at 3.6 V and 1.08 V | met |
+| pulse_skew (project) | within 0.4 ns | -0.32 tt, -0.16 ss_cold, -0.384 ff_hot ns | met |
+| headroom (project) | at least 50 mV | 99.3 tt, 94.2 ss_cold, 79.0 ff_hot mV | met |
+| modulator rows at ss_cold (commit 90386ef) | | code 5, track error 0.0078 FS, cal_time 139.96 periods, int1_gain +0.41%, int2_gain +0.70%, 971 iterations a period | met |
+| modulator rows at ff_hot | | the run stops at 54.148 us (Known issues) | open |
+
 The bitstream mean is taken over 256 periods, so it moves in steps of
 0.0078 FS. At the crossings of the specification's ranges, outside CI,
 noise misses at the two crossings that put 125 C together with slow
@@ -85,8 +101,8 @@ open rows and their reasons are listed in `signoff/pending`.
 
 ## Known issues
 
-These were found in runs and left as they are, because every row that
-they touch is met:
+These were found in runs and left as they are. Every row that they touch
+is met, except where a bullet says otherwise:
 
 - Both switch pairs of the DAC driver break before they make, which the
   driver's sizing did not mean. The NMOS switch gates cross at 0.72 to
@@ -95,15 +111,32 @@ they touch is met:
   while a PMOS switch conducts only below about 0.5 to 0.6 V, so both carry
   under 10% of the cell current for about 0.09 ns and p1 rises by 0.24 V
   (skew bench runs on the schematic, driver edge-rate note).
-- The comparator's complementary equaliser device (MEQ2) never conducts at
-  the 1.08 V input level, so it cancels only about 15% of MEQ1's charge
-  (comparator bench at tt, schematic, 2026-12-22).
 - The level shifter's pull-downs carry only 1.3 times the PMOS current at
   1.08 V gate drive (0.97 at DC at ss_cold with 3.6 V analog), and the
   shifter switches in every run through its cross-coupled pair (DC runs of
   the shifter's devices and the skew bench, schematic, 2026-12-22).
-- The 10 kOhm and 50 fF filter between the comparator and its logic bridge
-  stays, because no whole run without it was made.
+- Whole-circuit transients still stop with "timestep too small" on some
+  nearly balanced decisions, 7 to 10 ns after a strobe rise: the tone and
+  zero-input records of `make tone` at tt and ff_hot, and the modulator
+  bench at ff_hot at 54.148 us, whose ff_hot figures are therefore not
+  measured. Breakpoints 0.5 ns apart run them through, at about 18% more
+  Newton iterations than the modulator_iterations row allows (doc/tone.md,
+  note Stops on nearly balanced decisions, `signoff/pending`).
+- The comparator's offset, mean plus three sigma, is 82 nA against the
+  plan's 60 nA share, which moves the integrator gains by about 1.4%
+  against a budget of about 3.3% (comparator bench over mismatch,
+  schematic, 2026-12-23). Its spare before the capture edge for a 50 nA
+  input is 6.11 ns at tt, 2.27 ns at ss_cold and 8.72 ns at ff_hot, below
+  the 5 ns aim at ss_cold, and its thin-oxide excess is 0.090 V at
+  ss_cold against the 0.1 V limit (same runs).
+- pulse_skew reads -0.32 ns at tt, -0.16 at ss_cold and -0.384 at ff_hot,
+  outside the ±0.2 ns aim, with -0.398 ns at the ff_slow_passives crossing,
+  because the level shifter rises slowly and the driver breaks before it
+  makes; the charge difference after a change of decision (pulse_isi)
+  stays within 0.016 ns (skew bench, schematic, 2026-12-23).
+- headroom's least margin is 99.3 mV at tt, 94.2 at ss_cold and 79.0 at
+  ff_hot, met against 50 mV and below the 100 mV aim at ss_cold and ff_hot
+  (headroom bench, schematic, 2026-12-23).
 - The startup bench's vr term compares vr with vref, so the reference
   OTA's offset counts as settling error (up to 0.2% over mismatch at the
   1 ms ramp; startup_wait has no mismatch row).
@@ -111,9 +144,9 @@ they touch is met:
   poly-to-substrate capacitance as well, about 1 pF each on xp, xn and
   vbp. The bank's lines under the plates make each of its two upper bits
   about 0.9% heavier. No LEF is made for int1.
-- The noise aim of 50 uVrms is missed at tt and ff_hot, pulse_skew sits
-  within 0.03 ns of its limit at ff_hot and 0.02 ns at the
-  ff_slow_passives crossing, and int2's gain misses its 1.5% stretch row.
+- The noise aim of 50 uVrms is missed at tt and ff_hot, and pulse_skew
+  sits 0.016 ns inside its 0.4 ns limit at ff_hot and 0.002 ns inside it at
+  the ff_slow_passives crossing (skew bench, schematic, 2026-12-23).
 
 ## Set-up
 
@@ -134,6 +167,17 @@ Build everything, run the tests, then the sign-off (this is what CI runs):
 
 The crossings of the specification's ranges run outside CI with `make
 crossings`. Their results, misses included, are in doc/crossings.md.
+
+The long transistor records run outside CI: `make tone` (a -6 dBFS tone
+over 4,096 periods and an input of exactly 0 over 1,024 periods at the
+three corners, and the tone at tt with reltol 1e-4) and `make tone-dense`
+(the same with breakpoints 0.5 ns apart). Each record takes 3 to 6 hours
+on one thread; their results are in doc/tone.md.
+
+The DAC rails' window delay and gates are kit cells (`rtl/okesigma_rails.sv`
+for synthesis), and the transistor benches simulate them as those cells from
+`spice/okesigma_rails.spice`, inside the core between the logic's outputs
+and the level shifters, so their hazards are in every whole-circuit run.
 
 ## Bench run times
 

@@ -45,3 +45,46 @@ They would cost the modulator bench about 18% more iterations, past the
 990 a period that its row allows (974 at most at the corners now), so the
 sign-off keeps breakpoints 1 ns apart, and `make tone-dense` runs the tone
 and zero-input records with breakpoints 0.5 ns apart.
+
+## The modulator bench at ff_hot
+
+With the circuit above, the sign-off's own modulator bench at ff_hot stops
+too, at 54.148 us, 680 periods after release in the -0.5 FS window and
+6.8 ns after a strobe rise, naming node cm_s (CI run of commit 1a28ffc, and
+`signoff sim signoff/okesigma.toml modulator --corner ff_hot` on
+2026-12-23). The rows that this run measures at ff_hot (function, cal_time,
+bitstream_pos, bitstream_neg, int1_gain, int2_gain and
+modulator_iterations) are listed in `signoff/pending` with this stop.
+
+Runs on the stopped zero-input deck at tt (stop at 23.994 us), each from
+time zero to 24.1 us, 2026-12-23:
+
+| Change | Result |
+|---|---|
+| itl4 100 instead of 10 | the same stop at the same time, with the same iteration count |
+| cshunt 1e-17 | the same stop, the same iteration count |
+| logic bridge fed from the load buffer's output instead of cmp | ran past the stop, at the same cost |
+| four more breakpoints, 7.5 to 10.5 ns of each period | ran past the stop |
+| the run halted at 23.9935 us and resumed with nothing changed | ran past the stop |
+| the same halt with the hold latch's or the detector outputs' wire capacitance raised from 2 fF to 10 fF | ran past the stop, like the halt alone |
+
+A halt and resume with nothing changed restarts the integration at first
+order from the same state and gets through, so the stop comes from the
+solver's step history after the 9 ns breakpoint (steps of 0.06, 0.13 and
+0.25 ns, then one of 0.5 ns that can't be completed while the detector
+output rises through the hold latch's trip point), not from a state of the
+circuit that has no solution. Changes that move the step history move the
+stop rather than remove it.
+
+Attempts on the modulator bench's stop at ff_hot:
+
+| Attempt | Result |
+|---|---|
+| 1. breakpoints 0.5 ns apart from 1 to 20 ns | ran through to 55 us, past the stop, at 1,148 Newton iterations a period against the modulator_iterations row's 990 |
+| 2. no breakpoints and a 0.4 ns maximum step | on the zero-input deck's first 12 us, 11.4% more iterations than the sign-off's breakpoints, which puts the modulator bench over 990; not run to the stop, for time |
+| 3. breakpoints 0.5 ns apart from 3.5 to 14.5 ns only, 1 ns elsewhere | on the same 12 us, 12.6% more iterations, over 990 as well; not run to the stop, for time |
+
+Breakpoints 0.5 ns apart from 1 to 20 ns cost 20.5% more iterations on the
+same 12 us. Every setting that ran the stopped records through costs more
+than the 2% that the modulator_iterations row leaves, so the sign-off keeps
+its breakpoints 1 ns apart and the stop stays open.
