@@ -48,8 +48,8 @@ def main():
     parser.add_argument("--level-db", type=float, help="tone level in dBFS; without it the input is 0")
     parser.add_argument("--periods", type=int, default=4096, help="periods in the analysed record")
     parser.add_argument("--reltol", type=float, help="reltol of the transient, in place of the sign-off's")
-    parser.add_argument("--breakpoint-splits", type=int, default=1,
-                        help="breakpoints in each nanosecond of the decision, 1 in the sign-off")
+    parser.add_argument("--breakpoint-splits", type=int, default=bench.DECISION_SPLITS,
+                        help="breakpoints in each nanosecond of the decision, 2 in the sign-off")
     arguments = parser.parse_args()
     settings = bench.environment()
     vddd = float(settings["SIGNOFF_VDDD"])

@@ -177,7 +177,8 @@ def breakpoint_corners(text):
 
 def test_decision_breakpoints_cover_decision():
     print("bench: breakpoints 1 ns apart from 1 to 20 ns after each strobe")
-    assert breakpoint_corners(bench.decision_breakpoints()) == {float(ns) for ns in range(1, 21)}
+    assert breakpoint_corners(bench.decision_breakpoints(1)) == {float(ns) for ns in range(1, 21)}
+    assert breakpoint_corners(bench.decision_breakpoints()) == breakpoint_corners(bench.decision_breakpoints(2))
 
 
 def test_decision_breakpoints_split():

@@ -527,7 +527,13 @@ MAX_STEP = 10e-9
 WATCHED = ["bs_l", "strobe_l", "cal_done_l"] + [f"code{bit}_l" for bit in range(5)]
 
 
-def decision_breakpoints(splits=1):
+# Two breakpoints a nanosecond: with one, whole runs still stopped on nearly
+# balanced decisions (note Stops on nearly balanced decisions); with two,
+# every run made so far ran through, at about 18% more Newton iterations.
+DECISION_SPLITS = 2
+
+
+def decision_breakpoints(splits=DECISION_SPLITS):
     # Breakpoints 1 ns apart while the comparator decides (1 to 20 ns after the
     # strobe) cut the time step there and restart the integration at first
     # order. With steps near 1 ns at the onset of regeneration, Gear at
@@ -552,7 +558,7 @@ rinn inn_s inn 100
 
 
 def transient_deck(settings, title, steps, stop, output, cal_en=True, code_in=0, source=None,
-                   options=OPTIONS, probes=(), breakpoint_splits=1):
+                   options=OPTIONS, probes=(), breakpoint_splits=DECISION_SPLITS):
     # whole circuit with the logic, supplies ramped, input stepped unless a source is given
     saves = " ".join(f"v({name})" for name in WATCHED) + " i(vdda) i(vddd)"
     # probes go to a binary raw file beside the output, saved 8 to a line
