@@ -351,13 +351,15 @@ each fix, and says where one still fails.
      - serious
      - The strobe is held low while int2 is in reset. The stop was traced
        to the solver's step history rather than to a state of the circuit:
-       a halt and resume with nothing changed gets through. Breakpoints
-       0.5 ns apart run the records through, at a cost over the
+       a halt and resume with nothing changed gets through. Every
+       whole-circuit run now uses breakpoints 0.5 ns apart, which ran every
+       record made with them through, at a cost over the
        modulator_iterations row.
-     - ``make tone`` and ``make tone-dense`` (doc/tone.md). Still fails:
-       the tone and zero-input records stop at tt and ff_hot with the
-       sign-off's options, and so does the modulator bench at ff_hot; all
-       are listed in ``signoff/pending``.
+     - ``make tone`` and ``make tone-dense`` (doc/tone.md). Still open: the
+       tone and zero-input records made with breakpoints 1 ns apart stopped
+       at tt and ff_hot and were not run again with 0.5 ns, and
+       modulator_iterations is missed; all are listed in
+       ``signoff/pending``.
    * - The transistor tone read several dB below the ideal loop, and the
        share of the solver in that loss was not known, while the model's
        SNDR is to agree with the transistors.

@@ -115,13 +115,15 @@ is met, except where a bullet says otherwise:
   1.08 V gate drive (0.97 at DC at ss_cold with 3.6 V analog), and the
   shifter switches in every run through its cross-coupled pair (DC runs of
   the shifter's devices and the skew bench, schematic, 2026-12-22).
-- Whole-circuit transients still stop with "timestep too small" on some
-  nearly balanced decisions, 7 to 10 ns after a strobe rise: the tone and
-  zero-input records of `make tone` at tt and ff_hot, and the modulator
-  bench at ff_hot at 54.148 us, whose ff_hot figures are therefore not
-  measured. Breakpoints 0.5 ns apart run them through, at about 18% more
-  Newton iterations than the modulator_iterations row allows (doc/tone.md,
-  note Stops on nearly balanced decisions, `signoff/pending`).
+- With breakpoints 1 ns apart, whole-circuit transients stopped with
+  "timestep too small" on some nearly balanced decisions, 7 to 11 ns after
+  a strobe rise: the tone and zero-input records of `make tone` at tt and
+  ff_hot, and the modulator bench at ff_hot (54.148 us) and at tt sample 4
+  (41.964 us). Every whole-circuit run now has breakpoints 0.5 ns apart,
+  at about 18% more Newton iterations a period, so modulator_iterations
+  is missed and open (doc/tone.md, note Stops on nearly balanced
+  decisions, `signoff/pending`). The tone records were not run again with
+  the new spacing.
 - The comparator's offset, mean plus three sigma, is 82 nA against the
   plan's 60 nA share, which moves the integrator gains by about 1.4%
   against a budget of about 3.3% (comparator bench over mismatch,
@@ -196,10 +198,13 @@ The whole of `.ci/run` took 34 minutes and 259 CPU-minutes (its user time),
 against 45 minutes and an aim of 200 CPU-minutes, which is missed. Earlier
 runs with the same modulator deck took 29 minutes and 221 CPU-minutes
 (commit 2e60022) and 37 minutes and 277 CPU-minutes (commit 0000083).
-The whole-circuit transients run Gear at reltol 1e-3 with KLU, trtol 7, a 10 ns maximum step
-and breakpoints 1 ns apart while the comparator decides, which took away the
-"timestep too small" stops (doc/notes/modulator_timestep.md and
-doc/notes/sim_speed.md).
+The whole-circuit transients run Gear at reltol 1e-3 with KLU, trtol 7, a
+10 ns maximum step and breakpoints 0.5 ns apart while the comparator
+decides. Breakpoints 1 ns apart (the figures above) took away most
+"timestep too small" stops but left some on nearly balanced decisions; the
+0.5 ns spacing costs about 18% more Newton iterations a period, which
+misses the modulator_iterations row (note Stops on nearly balanced
+decisions, doc/notes/modulator_timestep.md and doc/notes/sim_speed.md).
 
 ## Files
 

@@ -11,6 +11,9 @@ cal_en low (13 at tt, 5 at ss_cold, 23 at ff_hot), from `benches/tone.py`:
 - an input of exactly 0 over 1,024 periods at the three corners.
 
 `make tone-dense` runs the same records with breakpoints 0.5 ns apart.
+After these records, the sign-off's own whole-circuit runs moved to
+breakpoints 0.5 ns apart as well, so both targets now run the same decks; the
+records below were made with breakpoints 1 ns apart.
 
 The spectrum of a record is taken by `python/okesigma/spectrum.py` over the
 last 4,096 decisions with a Hann window, the tone counted over ±1 bin around

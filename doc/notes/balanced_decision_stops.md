@@ -41,10 +41,8 @@ at 1.4 V) on 2026-12-23, except the detector-output attempts and the first
 stopped deck, which had the comparator's earlier clamp.
 
 Breakpoints 0.5 ns apart are the only attempt that ran the records through.
-They would cost the modulator bench about 18% more iterations, past the
-990 a period that its row allows (974 at most at the corners now), so the
-sign-off keeps breakpoints 1 ns apart, and `make tone-dense` runs the tone
-and zero-input records with breakpoints 0.5 ns apart.
+They cost the modulator bench about 18% more iterations, past the 990 a
+period that its row allows (977 at most with 1 ns).
 
 ## The modulator bench at ff_hot
 
@@ -85,6 +83,10 @@ Attempts on the modulator bench's stop at ff_hot:
 | 3. breakpoints 0.5 ns apart from 3.5 to 14.5 ns only, 1 ns elsewhere | on the same 12 us, 12.6% more iterations, over 990 as well; not run to the stop, for time |
 
 Breakpoints 0.5 ns apart from 1 to 20 ns cost 20.5% more iterations on the
-same 12 us. Every setting that ran the stopped records through costs more
-than the 2% that the modulator_iterations row leaves, so the sign-off keeps
-its breakpoints 1 ns apart and the stop stays open.
+same 12 us. Every setting that ran the stopped records through costs more than the 2%
+that the modulator_iterations row leaves. With 1 ns breakpoints the CI run
+of commit bd8dfb3 stopped twice, at ff_hot (above) and at tt sample 4 at
+41.964 us (524 periods after release, 10.7 ns after a strobe rise), and a
+stopped run leaves its rows unjudged. So every whole-circuit run now uses
+breakpoints 0.5 ns apart (`bench.DECISION_SPLITS`), and modulator_iterations
+stays open in `signoff/pending` with the attempts above.
