@@ -72,7 +72,8 @@ fixed-seed samples at tt.
 Since that run the decision path, the comparator, int2, the bias and the
 reference changed (design notes in doc/notes/). The rows added since, and
 the changed rows measured so far, come from `signoff sim` runs on the
-schematic (int1 extracted) on 2026-12-23, not from a CI run:
+schematic (int1 extracted) on 2026-12-23, except the last two rows, which
+come from the CI run named in them:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -82,8 +83,8 @@ schematic (int1 extracted) on 2026-12-23, not from a CI run:
 | pulse_isi, pulse_isi_crossing (project) | within 0.05 ns | 0.009 ns worst at the corners, 0.016 at 3.6 V and 1.08 V | met |
 | pulse_skew (project) | within 0.4 ns | -0.32 tt, -0.16 ss_cold, -0.384 ff_hot ns | met |
 | headroom (project) | at least 50 mV | 99.3 tt, 94.2 ss_cold, 79.0 ff_hot mV | met |
-| modulator rows at ss_cold (commit 90386ef) | | code 5, track error 0.0078 FS, cal_time 139.96 periods, int1_gain +0.41%, int2_gain +0.70%, 971 iterations a period | met |
-| modulator rows at ff_hot | | the run stops at 54.148 us (Known issues) | open |
+| modulator rows, CI run of commit e33d0d9 on a clean clone (2026-12-23) | | codes 13, 5, 23; track error 0.0078, 0, 0.0078 FS; cal_time 139.96 periods; int1_gain +0.30%, +0.41%, -0.00%; int2_gain +0.37%, +0.70%, +0.21% (tt, ss_cold, ff_hot); power 1.71 mW at tt | met |
+| modulator_iterations (project), same run | at most 990 | 1,150 to 1,177 iterations a period with breakpoints 0.5 ns apart | missed, open |
 
 The bitstream mean is taken over 256 periods, so it moves in steps of
 0.0078 FS. At the crossings of the specification's ranges, outside CI,
