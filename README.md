@@ -195,7 +195,9 @@ per modulator period over the whole run, from `rusage all`.
 | skew | 6 | about 3 min | | |
 | noise, ref_loop, startup, comparator, trim | 3 to 16 | under 1 min | | |
 
-The whole of `.ci/run` took 34 minutes and 259 CPU-minutes (its user time),
+With breakpoints 0.5 ns apart, the whole of `.ci/run` on a clean clone of
+commit e33d0d9 took 42 minutes and 295 CPU-minutes, ending SIGNOFF OPEN
+with int1 SIGNOFF PASS. Before that change it took 34 minutes and 259 CPU-minutes (its user time),
 against 45 minutes and an aim of 200 CPU-minutes, which is missed. Earlier
 runs with the same modulator deck took 29 minutes and 221 CPU-minutes
 (commit 2e60022) and 37 minutes and 277 CPU-minutes (commit 0000083).
