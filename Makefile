@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout test signoff check clean plots crossings tone tone-dense
+.PHONY: all netlists rtl layout test signoff check clean plots crossings tone
 
 all: netlists rtl layout
 
@@ -77,11 +77,6 @@ tone: all
 	signoff sim signoff/tone/tone.toml tone_fine --corner tt --samples 0 --out build/tone_fine & fine=$$!; \
 	signoff sim signoff/tone/tone.toml tone zero --corner tt,ss_cold,ff_hot --samples 0 --out build/tone; \
 	status=$$?; wait $$fine || status=1; exit $$status
-
-# the same records with breakpoints 0.5 ns apart in the decision
-tone-dense: all
-	signoff sim signoff/tone/tone.toml tone_dense zero_dense --corner tt,ss_cold,ff_hot --samples 0 \
-		--out build/tone_dense
 
 clean:
 	rm -rf build

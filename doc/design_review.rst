@@ -355,7 +355,7 @@ each fix, and says where one still fails.
        whole-circuit run now uses breakpoints 0.5 ns apart, which ran every
        record made with them through, at a cost over the
        modulator_iterations row.
-     - ``make tone`` and ``make tone-dense`` (doc/tone.md). Still open: the
+     - ``make tone`` (doc/tone.md). Still open: the
        tone and zero-input records made with breakpoints 1 ns apart stopped
        at tt and ff_hot and were not run again with 0.5 ns, and
        modulator_iterations is missed; all are listed in

@@ -173,8 +173,8 @@ crossings`. Their results, misses included, are in doc/crossings.md.
 
 The long transistor records run outside CI: `make tone` (a -6 dBFS tone
 over 4,096 periods and an input of exactly 0 over 1,024 periods at the
-three corners, and the tone at tt with reltol 1e-4) and `make tone-dense`
-(the same with breakpoints 0.5 ns apart). Each record takes 3 to 6 hours
+three corners, and the tone at tt with reltol 1e-4), with the sign-off's
+breakpoints 0.5 ns apart. Each record takes 3 to 6 hours
 on one thread; their results are in doc/tone.md.
 
 The DAC rails' window delay and gates are kit cells (`rtl/okesigma_rails.sv`

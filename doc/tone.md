@@ -10,10 +10,10 @@ cal_en low (13 at tt, 5 at ss_cold, 23 at ff_hot), from `benches/tone.py`:
   tt once more with reltol 1e-4;
 - an input of exactly 0 over 1,024 periods at the three corners.
 
-`make tone-dense` runs the same records with breakpoints 0.5 ns apart.
-After these records, the sign-off's own whole-circuit runs moved to
-breakpoints 0.5 ns apart as well, so both targets now run the same decks; the
-records below were made with breakpoints 1 ns apart.
+The records below were made with breakpoints 1 ns apart. After them, the
+sign-off's whole-circuit runs, and so `make tone`, moved to breakpoints
+0.5 ns apart; the separate dense target of that day, which repeated these
+records with 0.5 ns, was removed as a duplicate.
 
 The spectrum of a record is taken by `python/okesigma/spectrum.py` over the
 last 4,096 decisions with a Hann window, the tone counted over ±1 bin around

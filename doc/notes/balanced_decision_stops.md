@@ -79,7 +79,8 @@ Attempts on the modulator bench's stop at ff_hot:
 | Attempt | Result |
 |---|---|
 | 1. breakpoints 0.5 ns apart from 1 to 20 ns | ran through to 55 us, past the stop, at 1,148 Newton iterations a period against the modulator_iterations row's 990 |
-| 2. no breakpoints and a 0.4 ns maximum step | on the zero-input deck's first 12 us, 11.4% more iterations than the sign-off's breakpoints, which puts the modulator bench over 990; not run to the stop, for time |
+| 2. no breakpoints and a 0.4 ns maximum step | on the zero-input deck's first 12 us, 11.4% more iterations than the sign-off's breakpoints, which puts the modulator bench over 990; its run on the ff_hot deck was stopped at 6.3 us, for time, before the point of the stop |
+| (also) the logic bridge fed from the load buffer's output, at the same cost | its run on the ff_hot deck was stopped at 7.3 us, for time, before the point of the stop |
 | 3. breakpoints 0.5 ns apart from 3.5 to 14.5 ns only, 1 ns elsewhere | on the same 12 us, 12.6% more iterations, over 990 as well; not run to the stop, for time |
 
 Breakpoints 0.5 ns apart from 1 to 20 ns cost 20.5% more iterations on the
