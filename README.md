@@ -29,6 +29,28 @@ benches through ngspice's d_cosim with Icarus. The first integrator with its
 bank is drawn by one Magic Tcl script, `layout/int1.tcl`, and every bench
 simulates int1 from its extraction (doc/int1_layout.png).
 
+Besides the supplies vdda, vddd and vss, the analog core (`okesigma` in
+`spice/okesigma.spice`) has the pins below; its other ports connect to the
+logic. The logic (`okesigma_logic` in `rtl/okesigma_logic.sv`)
+takes clk, rst_n, cal_en and code_in from outside and gives bs, frame and
+cal_done.
+
+| Pin | Direction | Use |
+|---|---|---|
+| inp, inn | input | differential input, full scale 1.0 V peak differential. Each enters one of int1's input nodes through a 40 kOhm rppd resistor (nominal; it moves with the resistor corner) and an isolation switch. Drive inp and inn with their common mode at vcm. |
+| vcm | output | the common mode of int1's input nodes, from a replica inside int1. Its level moves with the corner. It takes at most 1 uA of load. |
+| vref | input | 1.2 V reference, into a gate of the reference OTA (high impedance) |
+
+Each 10 mV between the driver's common mode and int1's input nodes drives
+about 0.25 uA (10 mV over 40 kOhm) into each node, which moves int1's operating
+point and so its gain. Calibration runs with the input isolated, so it
+does not remove that error. Take the driver's common mode from vcm, for
+instance as the target of its common-mode loop, rather than from a fixed
+voltage, since vcm moves with the corner. No tolerance on the common mode
+is given: no bench offsets the input common mode from vcm or loads vcm.
+Every bench takes the input common mode from vcm through an ideal unity
+buffer.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
