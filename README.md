@@ -48,8 +48,8 @@ does not remove that error. Take the driver's common mode from vcm, for
 instance as the target of its common-mode loop, rather than from a fixed
 voltage, since vcm moves with the corner. No tolerance on the common mode
 is given: no bench offsets the input common mode from vcm or loads vcm.
-Every bench takes the input common mode from vcm through an ideal unity
-buffer.
+Every bench that drives inp and inn takes their common mode from vcm
+through an ideal unity buffer.
 
 ## Results
 
