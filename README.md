@@ -38,18 +38,19 @@ cal_done.
 | Pin | Direction | Use |
 |---|---|---|
 | inp, inn | input | differential input, full scale 1.0 V peak differential. Each enters one of int1's input nodes through a 40 kOhm rppd resistor (nominal; it moves with the resistor corner) and an isolation switch. Drive inp and inn with their common mode at vcm. |
-| vcm | output | the common mode of int1's input nodes, from a replica inside int1. Its level moves with the corner. It takes at most 1 uA of load. |
+| vcm | output | the common mode of int1's input nodes, from a replica inside int1; its level moves with the corner. It is rated for at most 1 uA of load, a design value that no bench has checked. |
 | vref | input | 1.2 V reference, into a gate of the reference OTA (high impedance) |
 
-Each 10 mV between the driver's common mode and int1's input nodes drives
-about 0.25 uA (10 mV over 40 kOhm) into each node, which moves int1's operating
-point and so its gain. Calibration runs with the input isolated, so it
-does not remove that error. Take the driver's common mode from vcm, for
-instance as the target of its common-mode loop, rather than from a fixed
-voltage, since vcm moves with the corner. No tolerance on the common mode
-is given: no bench offsets the input common mode from vcm or loads vcm.
-Every bench that drives inp and inn takes their common mode from vcm
-through an ideal unity buffer.
+For every 10 mV that the driver's common mode sits off vcm, about 0.25 uA
+(10 mV over the nominal 40 kOhm) flows into each of int1's input nodes,
+which moves int1's operating point and so its gain. Calibration runs with
+the input isolated and does not remove that error, so take the driver's
+common mode from vcm, for instance as the target of its common-mode loop,
+not from a fixed voltage. No tolerance is given, because no bench offsets
+the common mode or loads vcm: every bench that drives inp and inn takes
+the common mode from vcm through an ideal unity buffer. The 40 kOhm is
+the input resistors' schematic value and full scale is the
+specification's; no figure in the pin table or this paragraph comes from a run.
 
 ## Results
 
