@@ -367,9 +367,9 @@ each fix, and says where one still fails.
      - Tone records at the three corners and at tt with reltol 1e-4.
      - ``make tone``. Still fails: no tone record finished, so there is no
        transistor SNDR to compare with (``signoff/pending``).
-   * - No document gave the input common mode or vcm. Each 10 mV off vcm
-       drives 0.25 uA into each int1 node, which calibration, run isolated,
-       cannot remove.
+   * - No document gave the input common mode. Each 10 mV off vcm drives
+       0.25 uA (10 mV/40 kOhm) into each int1 node, which calibration, run
+       isolated, cannot remove.
      - serious
      - README pin table: drive inp, inn at vcm.
-     - No bench; documents only.
+     - Documents only.
